@@ -1,0 +1,63 @@
+# ============================================================================
+# divide_post.py   prescaler ratio of the divide_core bench
+# ============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves
+
+RUNS = [(band, "mid") for band in range(8)] + [(0, "high"), (7, "low")]
+START_S = 35e-9
+STOP_S = 70e-9
+TOLERANCE = 0.01
+
+
+def ratio(table, vdd, start=START_S, stop=STOP_S):
+    """Tank over div4 frequency, or None where either does not toggle."""
+    try:
+        tank = waves.mean_frequency(table["time"], table["vdiff"], 0.0, start, stop)
+        div4 = waves.mean_frequency(table["time"], table["div4"], vdd / 2, start, stop)
+    except waves.WaveError:
+        return None, None
+    return tank, tank / div4
+
+
+def failed(division):
+    return division is None or abs(division - 4.0) > 4.0 * TOLERANCE
+
+
+def read_vdd(path):
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise waves.WaveError(f"cannot read {path}: {error.strerror}") from None
+    if len(words) != 2 or words[0] != "vdd":
+        raise waves.WaveError(f"{path}: expected 'vdd VALUE'")
+    try:
+        return float(words[1])
+    except ValueError:
+        raise waves.WaveError(f"{path}: vdd is not numeric") from None
+
+
+def run():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = read_vdd(os.path.join(folder, "divide_runs.txt"))
+    failures = 0
+    for band, end in RUNS:
+        table = waves.load_table(os.path.join(folder, f"divide_b{band}_{end}.txt"))
+        for name in ("vdiff", "div4"):
+            if name not in table:
+                raise waves.WaveError(f"divide_b{band}_{end}.txt has no column {name}")
+        tank, division = ratio(table, vdd)
+        if tank is not None:
+            waves.figure(f"b{band}_{end}_ghz", tank / 1e9)
+            waves.figure(f"b{band}_{end}_ratio", division)
+        failures += failed(division)
+    waves.figure("failures", failures)
+
+
+if __name__ == "__main__":
+    waves.main(run)

@@ -1,0 +1,122 @@
+.. ============================================================================
+.. design_review.rst   review of the Armtank plan and its coverage
+.. ============================================================================
+
+=========================
+Armtank design review
+=========================
+
+1. Result
+=========
+
+The plan was reviewed before design work against the customer specification
+and the locked limits, by working concrete failing cases through it by hand.
+A second reading of the plan added two cases (rows 8 and 9). Each row below
+gives the failing case, its severity, the fix taken into the design, and the
+bench, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cross-coupled pairs sized for a loop gain of 2.5 hold several hundred
+       fF, far above the 90 fF first budgeted, so band 0 at vtune = VDD ends
+       below 2.60 GHz at every corner.
+     - high
+     - Pairs sized first for headroom. Their measured capacitance (789 fF at
+       tt, 828 fF at ff_cold, 28 fF over the 800 fF budget line) closes the
+       budget, and the varactor takes the remainder. Its span is 0.8 of its
+       least capacitance, 2.6 to 3.9 LSB steps at every corner, so the bands
+       overlap.
+     - cross_pair .ac run benches/sizing/pair_cap.sp at tt and ff_cold
+       (design notes, section 1.2.2); coverage bench at every corner.
+   * - 2
+     - At minimum length the slow-corner thresholds add to more than the
+       1.14 V supply, so the pairs sit below threshold at ss_cold and the tail
+       leaves saturation at ss_hot.
+     - high
+     - Pair lengths chosen from a DC sweep: NMOS at 0.30 um and PMOS at
+       0.13 um put the pair gate-source sum at 1.25 mA at 1.036 V (ss_cold)
+       and 0.913 V (ss_hot), below VDD - 0.10 V; PMOS n-well on the tail
+       node. The tail sits at 0.137 V at rest at ss_cold and recovers its
+       current once the core oscillates.
+     - Gate-source sweep benches/sizing/pair_vgs.sp at ss_cold and ss_hot and
+       tail operating point benches/sizing/tail_settle.sp (design notes,
+       sections 1.2.1 and 1.2.4); startup at ss_cold; swing at ss_hot, which
+       the kit's varactor model stops (pending list).
+   * - 3
+     - A 50 uA reference slews the large tail gate too slowly, and the 1 mV
+       kick decays meanwhile, so start-up exceeds 50 ns.
+     - high
+     - 1:4 NMOS pre-mirror feeding 200 uA into the PMOS diode, with a 10 ns
+       budget for the tail gate; the kick's decay is budgeted from the
+       enable edge.
+     - startup bench at ss_cold, printing the tail settling time and the time
+       to 90% of the final swing.
+   * - 4
+     - The whole-circuit run ended before done could rise, so the count was
+       never read and the count row could not run.
+     - high
+     - Sequence and the N + 2 clk_ref latency from test_en to done fixed in
+       the counter; the whole bench runs 450 ns, reads the count at done and
+       fails when done is missing.
+     - whole bench (count, done time, count error) at every corner.
+   * - 5
+     - div4 drove only the cosimulation bridge, which has no capacitance, so
+       slow div4 edges into the real counter clock load went unseen.
+     - medium
+     - div4 loaded with the counter's clock input as kit cells plus pin and
+       wire capacitance; cml_to_cmos sized for 20% to 80% edges of at most
+       0.35 ns.
+     - div4 edge time printed by divide_drive and whole; flow pulse-width
+       check when the flow is built.
+   * - 6
+     - Simulating the counter as transistors in one transient with the tank
+       exceeds the 30-minute run limit, and the counter draws about 0.8 mA.
+     - medium
+     - Power bench as two transistor runs (analog macro in test mode, then
+       the synthesized counter alone for 30 div4 cycles) and their sum; power
+       budget raised to 6.6 mW.
+     - power bench at tt.
+   * - 7
+     - The CI time estimate left out the coil synthesis, the core layout
+       checks and the longer whole bench.
+     - medium
+     - Added to the estimate (about 105 CPU minutes).
+     - Per-bench times of the first full CI run (section 2).
+   * - 8
+     - Coverage relied on the MIM and varactor-oxide errors cancelling. With
+       slow transistors and low MIM (or fast transistors and high MIM) they
+       add, and the lowest (highest) frequency leaves the range.
+     - high
+     - Tuning range budgeted with the two errors adding: the first bank
+       reached only 2.16 to 2.66 GHz at tt, so the MIM units grew to 14 um and
+       the varactor to five cells. The crossed cases are corners of the
+       project's configuration (ss_hot_lowcap and ss_cold_lowcap with low MIM,
+       ff_cold_highcap with high MIM), where every row without corners of its
+       own runs.
+     - coverage, divide_core and whole at the three crossed corners;
+       ss_hot_lowcap is stopped by the kit's varactor model (pending list)
+       and was run on a corrected copy of the models (design notes, section
+       1.3.1).
+   * - 9
+     - A look-ahead carry registered with the enable of the cycle before adds
+       16 when the gate closes while the low nibble reads 15 (0x7F read as
+       0x8F).
+     - high
+     - Each nibble carry is the AND of registered full flags with the enable
+       of the cycle in which it is applied.
+     - Counter boundary testbench stopping the count at every low-nibble
+       value and at 0xFF, 0xFFF and 0xFFFF; planted fault
+       counter_stale_carry.
+
+2. CI time
+==========
+
+CI_TIMES

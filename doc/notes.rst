@@ -1,0 +1,721 @@
+.. ============================================================================
+.. notes.rst   design notes, findings and failures
+.. ============================================================================
+
+=====================
+Armtank design notes
+=====================
+
+1 VCO core
+==========
+
+1.1 Design
+----------
+
+The core is a complementary cross-coupled pair on a tank made of the
+synthesized coil, a 3-bit binary MIM bank and an accumulation-mode varactor
+pair. A PMOS mirror sets the tail current, and a 1:4 NMOS pre-mirror of iref
+feeds its diode. Every figure in this chapter is from the schematic
+(sg13_lv devices, sg13_hv_svaricap, cap_cmim) with the estimated wire loads of
+vco_core and the synthesized coil model (1.923 nH, Q 9.98 at 2.4 GHz and 27 C,
+Q 8.23 at 85 C). The sizing runs loaded each tank node with 40 fF standing for
+the prescaler input, which section 2.4 measured at 38.5 fF. The coverage,
+swing and startup benches now load the tank with the prescaler chain itself
+and div4 with the counter's clock input; chapter 5 gives their figures.
+
+The ports of vco_core are listed below.
+
+======  ==========  ===================================================
+Pin     Direction   Function
+======  ==========  ===================================================
+outp    analog      tank node, to the coil, LO buffer and prescaler
+outn    analog      tank node
+vtune   analog in   varactor well, 0 V to VDD (1 kOhm source in benches)
+b0..b2  in          bank code; band 0 (all off) is the highest frequency
+en      in          active high; when low, tail, pre-mirror and ipre are off
+iref    analog in   50 uA sourced into the NMOS diode
+ipre    analog out  50 uA sourced to the prescaler bias
+VDD     supply      1.14 V to 1.26 V
+VSS     supply      ground
+======  ==========  ===================================================
+
+The device sizes are given in the following table.
+
+=============  ==================================  ==================================
+Block          Device                              Size
+=============  ==================================  ==================================
+cross_pair     NMOS pair                           200 um / 0.30 um, 4 fingers
+cross_pair     PMOS pair, n-well on tail           280 um / 0.13 um, 28 fingers
+tail_mirror    iref diode, pre-mirror              4 um and 16 um / 1 um
+tail_mirror    PMOS diode, tail, ipre branch       40, 500 and 10 um / 0.3 um
+tail_mirror    enable switch, gate pull-up         8 um and 1 um / 0.13 um
+cap_bank       unit: two MIM squares, switch       14 um x 14 um, 48 um / 0.13 um
+cap_bank       plate pull-downs and pull-ups       0.5 um / 2 um
+varactor_pair  five sg13_hv_svaricap cells         w 9.74 um, l 0.8 um, Nx 10
+vco_core       wire load estimate                  60 fF a tank node, 50 fF on tail
+=============  ==================================  ==================================
+
+The bank holds the plates of a switched-off unit at VDD through small PMOS
+pull-ups, as well as holding switched-on plates at VSS. The reverse bias cuts
+the switch junction capacitance and keeps the tank swing from forward-biasing
+the junctions.
+
+1.2 Sizing
+----------
+
+1.2.1 Pair length
+~~~~~~~~~~~~~~~~~
+
+The pair devices were swept over length as diodes at 1.25 mA, at their own
+widths (benches/sizing/pair_vgs.sp). The sum of the gate-source voltages at a
+common length is given below.
+
+==========  ===========  ==========  ==========
+Length      ss_cold      ss_hot      tt
+==========  ===========  ==========  ==========
+0.13 um     1.134 V      1.003 V     0.949 V
+0.20 um     1.069 V      0.954 V     0.912 V
+0.25 um     1.053 V      0.948 V     0.905 V
+0.30 um     1.047 V      0.952 V     0.907 V
+0.35 um     1.048 V      0.961 V     0.912 V
+0.50 um     1.063 V      0.998 V     0.941 V
+==========  ===========  ==========  ==========
+
+No common length meets VDD - 0.10 V = 1.04 V at ss_cold. The NMOS voltage
+falls with length, but at 1.25 mA the PMOS voltage rises with it, and the
+kit's threshold falls only about 25 mV between 0.13 um and 0.30 um. The NMOS
+pair is therefore at 0.30 um and the PMOS pair at 0.13 um, which gives 1.036 V
+at ss_cold (104 mV for the tail) and 0.913 V at ss_hot. In the kit model the
+NMOS threshold rises as fingers get narrower and the PMOS magnitude rises above
+10 um a finger, so the NMOS fingers are 50 um and the PMOS fingers 10 um.
+
+1.2.2 Pair capacitance and loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair alone was run in .ac at 2.6 GHz with the tank nodes held at the
+common mode that 2.5 mA sets (benches/sizing/pair_cap.sp).
+
+=========  ===========  ===========  ========================
+Corner     Capacitance  Common mode  (gmn + gmp)/2
+=========  ===========  ===========  ========================
+tt         789 fF       0.350 V      16.3 mS
+ff_cold    828 fF       0.337 V      18.9 mS
+ss_hot     763 fF       0.369 V      14.5 mS
+ss_cold    788 fF       0.429 V      19.1 mS
+=========  ===========  ===========  ========================
+
+The pair is 28 fF over the 800 fF limit of the budget at ff_cold, because the
+widths are set by the headroom of section 1.2.1. The tank resistance in band 7
+at vtune 0 V is 172 Ohm differential at ss_hot and 262 Ohm at ss_cold (.ac of
+the passive tank). At 2.5 mA the loop gain is 2.5 at ss_hot. At rest the tail
+delivers 2.20 mA there, where the pair gives 13.4 mS and the loop gain is 2.3.
+At ss_cold the loop gain is 4.2 at the resting 1.87 mA.
+
+1.2.3 Capacitance budget
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget below is small-signal at 2.44 GHz and tt, with the tank at its
+0.35 V common mode. The effective totals come from the coverage frequencies
+and the coil inductance.
+
+=================================================  ===============
+Item                                               Differential
+=================================================  ===============
+coil pi model (element values)                     about 15 fF
+LO buffer load, 20 fF a node                       10 fF
+prescaler input, 40 fF a node in the sizing runs    20 fF
+wiring estimate, 60 fF a node                      30 fF
+cap_bank, all units off                            84 fF
+cross_pair, .ac at 2.6 GHz                         789 fF
+varactor_pair, vtune at VDD                        528 fF
+total, small-signal                                1.48 pF
+total in oscillation, band 0 at VDD (2.796 GHz)    1.69 pF
+cap_bank step, small-signal and in oscillation     136 fF, 112 fF
+varactor span 0 V to VDD, small-signal             427 fF
+varactor span in oscillation, band 0               353 fF
+total in oscillation, band 7 at 0 V (2.139 GHz)    2.88 pF
+=================================================  ===============
+
+The varactor spans 0.8 of its least capacitance (955 fF to 528 fF), not a
+quarter of it, so five cells leave room for the pair. The difference between
+the small-signal and oscillating totals is the large-signal average of the
+varactor and the pair.
+
+1.2.4 Tail settling
+~~~~~~~~~~~~~~~~~~~
+
+The tail mirror was run with the pair as its DC load, drains joined
+(benches/sizing/tail_settle.sp). Times are from the 50% point of the enable
+edge.
+
+=========  =============  ===============  ============  ============
+Corner     Gate at 99%    Current at 90%   Tail at rest  Tail Vsd
+=========  =============  ===============  ============  ============
+ss_cold    5.4 ns         4.8 ns           1.87 mA       0.137 V
+ss_hot     5.7 ns         4.9 ns           2.20 mA       0.247 V
+tt         5.3 ns         4.6 ns           2.38 mA       0.348 V
+ff_cold    4.8 ns         4.2 ns           2.55 mA       0.440 V
+=========  =============  ===============  ============  ============
+
+The gate settles within the 10 ns budget. At rest at ss_cold the tail sits at
+0.137 V and gives 75% of its current. Once the core oscillates the tail node
+falls, and the supply current of the startup bench settles at 2.49 mA at
+ss_cold (2.77 mA at tt, both including the 0.30 mA of the diode, ipre and
+iref branches).
+
+1.3 Results
+-----------
+
+1.3.1 Coverage
+~~~~~~~~~~~~~~
+
+The coverage bench runs each band at vtune 0 V and VDD and prints the
+contiguous span through 2.44 GHz. The crossed cases put the MIM error and the
+varactor oxide error in the same direction (lowcap: process ss with cap bcs;
+highcap: process ff, 1.26 V, -40 C with cap wcs).
+
+=================  ========  =========  ====================  ==================
+Corner             low_ghz   high_ghz   varactor span (LSB)   source
+=================  ========  =========  ====================  ==================
+tt                 2.1387    2.7962     3.1                   signoff sim
+ff_cold            2.1008    2.6865     3.9                   signoff sim
+ss_cold            2.1239    2.8123     2.7                   signoff sim
+ss_hot             2.1496    2.8842     2.6                   patched kit copy
+ss_cold_lowcap     2.1914    2.8132     3.2                   signoff sim
+ss_hot_lowcap      2.2247    2.8852     3.2                   patched kit copy
+ff_cold_highcap    2.0402    2.6860     3.1                   signoff sim
+=================  ========  =========  ====================  ==================
+
+The least margins are 2.2247 GHz against the 2.28 GHz limit (ss_hot_lowcap)
+and 2.6860 GHz against 2.60 GHz (ff_cold_highcap). Adjacent bands overlap by
+more than one LSB at every corner. At tt the centre code gives 2.450 GHz
+(band 3) and 2.388 GHz (band 4) at vtune = VDD/2.
+
+1.3.2 Swing and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The swing bench runs bands 0 and 7 at both vtune ends. The startup bench
+enables band 7 at vtune 0 V, the slowest case, with a 1 mV differential kick
+at the enable edge.
+
+=================  =============  ===========  ===========  ===============
+Corner             amplitude_mv   time_ns      tail_ns      source
+=================  =============  ===========  ===========  ===============
+tt                 665            9.17         4.92         signoff sim
+ss_hot             558            12.1         5.5          patched kit copy
+ss_cold            ..             9.70         7.12         signoff sim
+ss_hot_lowcap      ..             10.7         5.5          patched kit copy
+=================  =============  ===========  ===========  ===============
+
+The four swing amplitudes at ss_hot are 764 mV and 838 mV (band 0) and 558 mV
+and 607 mV (band 7) at vtune 0 V and VDD.
+
+1.3.3 Run time
+~~~~~~~~~~~~~~
+
+One run on one thread takes the following times.
+
+==========  ==============  ===================
+Bench       Corner          Time
+==========  ==============  ===================
+coverage    every corner    0.75 min to 0.8 min
+swing       tt, ss_hot      0.37 min
+startup     tt, ss_cold     0.2 min
+==========  ==============  ===================
+
+1.4 Findings
+------------
+
+Pair headroom
+   Cause: at a common length no pair meets 1.04 V at ss_cold (1.047 V at
+   best, at 0.30 um). Fix: NMOS at 0.30 um with 50 um fingers and PMOS at
+   0.13 um with 10 um fingers, 1.036 V.
+
+Pair capacitance
+   Cause: the widths that the headroom needs give 828 fF at ff_cold against
+   800 fF. Fix: the budget is closed with the measured figure, and the
+   varactor takes less because its span is 0.8 of its capacitance.
+
+Tuning range
+   Cause: the first bank (10.5 um units) with seven varactor cells covered
+   only 2.16 GHz to 2.66 GHz at tt, because the pair is fixed capacitance.
+   Fix: 14 um units and five varactor cells, 2.14 GHz to 2.80 GHz at tt and
+   every crossed case inside the limits.
+
+Tail compliance
+   Cause: a 2.5 mA PMOS tail of practical size is not saturated at 0.10 V
+   (500 um / 0.3 um gives 75% of its current at 0.137 V at ss_cold). Fix:
+   none at rest. In oscillation the tail node falls and the current recovers,
+   and start-up at ss_cold takes 9.7 ns.
+
+Varactor model above 52 C
+   Cause: the well-to-substrate diode of the kit's sg13_hv_svaricap (vj =
+   0.1 V, default temperature equation) has a negative junction potential at
+   85 C, its capacitance is nan under reverse bias, and every transient with
+   vtune above about 0.1 V stops at its first time point. The kit's
+   maintainers record the fault as "sg13_hv_svaricap: ngspice transient
+   fails above 52.47 C with positive control bias" and have since raised vj
+   in their model. Fix: none in the project, whose kit is the installed one;
+   the rows that tune the varactor at ss_hot stand in the pending list. The
+   ss_hot figures marked "patched kit copy" were run outside signoff on a
+   copy of the kit models whose diode card carries tlevc = 1. That change
+   moves no figure that runs on both: the vtune = 0 V swing runs agree
+   within 0.3 mV with the kit as installed.
+
+1.5 Open items
+--------------
+
+The loop gain at rest at ss_hot is 2.3 against the target of 2.5, because the
+tail mirror loses 12% at 0.25 V against its diode. A longer tail device would
+mend it at the cost of gate settling time. The coverage and swing rows cannot
+run at ss_hot with the kit as installed (section 1.4).
+
+
+2 Prescaler chain
+=================
+
+2.1 Design
+----------
+
+The prescaler chain turns the tank signal into div4, a rail-to-rail clock at a
+quarter of the tank frequency. The tank nodes reach the first divide-by-two
+stage through 256 fF cap_cmim couplings, because the tank common mode (about
+0.5 to 0.6 V) is too low for the NMOS clock pairs. The clock gates are biased
+to vcm through 10 kOhm rppd resistors. The second stage is AC-coupled to the
+first in the same way, since a DC-coupled clock pair would share the data
+pair's common mode and sit in triode at 1.14 V. Each stage is a master and a
+slave cml_latch in a ring with one inversion. The second stage drives
+cml_to_cmos, an NMOS differential amplifier with a PMOS mirror load followed
+by three inverters, which drives the counter's clock input.
+
+Each latch runs from a 250 uA tail mirrored from ipre (ten 2 um fingers
+against two in the reference) into 2.65 kOhm rppd loads. The holding pair is
+sized so that the ring runs free when no input is applied, and the input
+locks it. In a transient with no input, the stage-1 output ran free at
+1.13 GHz (ss_cold) to 1.36 GHz (ff_cold), which centres the locking range on
+the 1.5 to 2.9 GHz input band.
+
+vcm comes from an rppd divider whose foot is a diode-connected NMOS at the
+clock-pair current density, so vcm follows the clock-pair gate-source voltage
+over the corners. This keeps the latch tails between 0.18 V (ss_cold) and
+0.29 V (ff_cold) of drain voltage with a 2.9 GHz input.
+
+2.2 Ports
+---------
+
+The blocks and their ports are listed below. Every block is a hand-written
+subcircuit on sg13_lv devices, rppd and cap_cmim.
+
+=================  =====================================  ===========================================
+Block              Ports                                  Content
+=================  =====================================  ===========================================
+prescaler_bias     ipre en vbn vcm VDD VSS                NMOS reference for ipre, RC to vbn,
+                                                          replica-footed vcm divider, enable
+cml_latch          dp dn cp cn qp qn vbn VDD VSS          CML D latch, rppd loads, tail from vbn
+prescaler          inp inn vcm vbn outp outn VDD VSS      input coupling, two stages, wire loads
+cml_to_cmos        inp inn en out VDD VSS                 amplifier to single end, three inverters,
+                                                          own tail bias, enable
+div4_load          in VDD VSS                             testbench model of the counter clock input
+=================  =====================================  ===========================================
+
+With en low, vbn is held at VSS, the vcm divider and the converter bias are
+open, the amplifier output is parked high and div4 is held low. In a
+transient with en low, the chain drew about 0.1 uA from VDD at ss_hot.
+
+2.3 Counter clock load
+----------------------
+
+div4_load holds a sg13g2_buf_8 from the kit's standard-cell SPICE as the
+clock-root buffer, 75.6 fF for the clock pins of 27 flops and 15 fF of wire.
+The pin figure is the CLK capacitance of sg13g2_dfrbp_1, 2.80 fF, from the
+typical Liberty sg13g2_stdcell_typ_1p20V_25C.lib (1.20 V, 25 C). The slow and
+fast Liberty files give 2.61 fF and 3.02 fF. The pins are placed on the div4
+net itself, so the model also covers a netlist in which the flow clocks the
+flops directly from clk_div. An .ac run at 700 MHz (tt) read 103 fF in all.
+signoff inlines benches/div4_load.spice and replaces its .include of the
+standard-cell library with the one cell the deck uses.
+
+2.4 Results
+-----------
+
+The figures below are from the schematic, with the divide_drive testbench: a
+200 mV peak differential drive at a 0.55 V common mode through 100 Ohm on each
+side, ipre from a 50 uA source, en raised with an 80 ps edge, and div4 into
+div4_load. The deck keeps nine div4 periods after 24 ns for each input
+frequency, and benches/divide_drive.py averages the div4 frequency over them.
+A frequency fails when fewer than eight whole periods are seen, when the
+average is more than 0.2% from the input frequency over four, or when div4
+does not reach 20% and 80% of the supply. The edge figure is the slowest
+20% to 80% edge in the window.
+
+==================================  ================  =================  ========================
+Figure                              ss_hot, 10 seeds  ss_cold, 10 seeds  tt and ff_cold, nominal
+==================================  ================  =================  ========================
+divide_drive.failures               0                 0                  0 and 0
+div4 frequency error, worst         0.003%            0.002%             below 0.001%
+divide_drive.edge_ns (20% to 80%)   0.057 ns          0.052 ns           0.042 ns and 0.033 ns
+==================================  ================  =================  ========================
+
+The specification's limit for the div4 edge is 0.35 ns at every corner. The
+same testbench with the drive halved to 100 mV peak differential also divided
+at every frequency, at ss_hot and ss_cold with 10 seeds and, without
+mismatch, at three crossings (ff at 1.14 V and 85 C with best-case passives,
+ss at 1.14 V and -40 C with best-case passives, ff_cold with worst-case
+passives). The full drive passed at the same crossings, and at tt and
+ff_cold with 10 seeds.
+
+The supply currents at tt and 1.2 V, with the input at 2.55 GHz, are given
+below against the budget of the Armtank architecture, section 4.4.
+
+=======================  ===============  =========
+Block                    Measured         Budget
+=======================  ===============  =========
+prescaler_bias           0.038 mA         0.10 mA
+prescaler, both stages   0.89 mA          1.30 mA
+cml_to_cmos with load    0.30 mA          0.50 mA
+=======================  ===============  =========
+
+The 50 uA of ipre is delivered by the core's tail mirror and is not in the
+prescaler_bias figure. With it, the bias block takes 0.088 mA.
+
+An .ac run of the operating chain at 2.4 GHz (tt) read 38.5 fF on each input
+under differential drive, or 19 fF differential, against about 20 fF in the
+Armtank architecture, section 4.1.
+
+One divide_drive run (one seed, five frequencies) took 0.20 CPU minutes at
+ss_hot and at ss_cold, so the row costs about 4 CPU minutes for both corners
+with 10 seeds.
+
+2.5 Design failures met
+-----------------------
+
+Stuck first cut
+  With 1.1 kOhm loads and a 5 um holding pair, the chain did not divide at
+  2.2 GHz from 200 mV at tt. Both latch outputs sat at the balanced point,
+  because the holding-pair loop gain at a balanced clock was below one and the
+  symmetric state was stable. The holding pair was widened to 10 um and the
+  loads raised, so the ring runs free and the input locks it.
+
+Free-running rate too high
+  With 1.6 kOhm loads, stage 1 ran free at 1.71 to 1.98 GHz, and at 1.5 GHz
+  a 100 mV peak differential drive no longer locked it at the slow corners
+  and ff_cold. Loads of 2.1 kOhm fixed it, until the vcm change below raised
+  the latch current and the 1.5 GHz point failed again with that drive at tt
+  and ss_hot. The loads were then raised to 2.65 kOhm and the tails lowered
+  from 325 to 250 uA, which moved the free-running rate to 1.13 to 1.36 GHz
+  and cut the prescaler current.
+
+Tail in triode at ss_cold
+  A plain divider at 0.64 VDD put vcm at 0.75 V at the slow corners and left
+  the tails with 0.10 V at ss_cold, so the prescaler current fell by a sixth
+  against tt. A diode-connected NMOS at the divider's foot now makes vcm
+  follow the clock-pair gate-source voltage.
+
+2.6 Open items
+--------------
+
+- The converter's tail comes from its own resistor reference, so its static
+  current varies from about 60 uA (ss_cold) to 210 uA (ff_cold). The div4
+  edges stay below 0.06 ns, but the current depends on process.
+- The input capacitance is a small-signal figure at the balanced operating
+  point. The large-signal load on the tank is seen only in divide_core.
+- No layout exists, and the wire loads in prescaler.spice are estimates.
+- The div4 edge has not yet been measured in the whole testbench at ss_hot
+  (band 0, vtune at VDD).
+
+
+3 Coil synthesis
+================
+
+3.1 Design
+----------
+
+The tank inductor is an octagonal spiral on TopMetal2 with one underpass on
+TopMetal1. It is placed outside the drawn core and enters the circuit as the
+lumped pi model in ``spice/coil.spice``, which the synthesis writes. The
+synthesis is run as follows (the ``make coil`` target calls the same line).
+
+.. code-block:: sh
+
+   build/venv/bin/python -m coil L=2.0n Q=10 F=2.4G --out spice/coil.spice
+
+The file header names the command without its output path, written as
+``--out FILE``, so that a copy rebuilt elsewhere is identical to the committed
+file. The subcircuit has three ports, listed below.
+
+======  ==============================================
+Port    Function
+======  ==============================================
+p       tank node (outer end of the spiral)
+n       tank node (underpass end)
+VSS     substrate, reached through the substrate branch
+======  ==============================================
+
+The run above met the target in 7 generations of 40 (320 evaluations, seed
+20240) in under a second. The table gives the geometry it chose and the model's
+figures at 2.4 GHz and 27 C.
+
+===============================  ==========
+Figure                           Value
+===============================  ==========
+outer diameter (across flats)    324.76 um
+inner diameter                   267.30 um
+turns                            1.750
+width                            14.27 um
+spacing                          5.00 um
+L, n grounded                    1.923 nH
+Q, n grounded                    9.98
+Q, n grounded, 85 C              8.23
+Q from p to n, VSS floating      10.20
+self-resonance, n grounded       27.6 GHz
+Ls                               1.908 nH
+Rs                               2.749 Ohm
+Cp                               7.36 fF
+Cox, each side                   41.3 fF
+Rsub, each side                  3975 Ohm
+Csub, each side                  13.3 fF
+===============================  ==========
+
+Note that L lies 3.8% under the 2.0 nH target, because the search stops at
+the first generation whose best geometry is inside the 4% tolerance. The tank
+capacitance must be set from the L in ``spice/coil.spice``, not from 2.0 nH.
+
+3.2 Method
+----------
+
+3.2.1 Geometry
+~~~~~~~~~~~~~~
+
+Every turn is a regular octagon that starts and ends at the middle of its
+bottom side, where a short jog steps one pitch inwards. Turns come in
+eighths, so a partial last turn ends at the middle of another side. The inner
+end leaves through a TopMetal1 underpass, normal to its side, which ends one
+pitch outside the outer turn. The underpass has the width of the spiral.
+
+3.2.2 Inductance
+~~~~~~~~~~~~~~~~
+
+Ls is the Greenhouse sum over the straight segments (Modeling of Integrated
+Inductors for RF Circuit Design, section 3.2). Each segment adds its
+Greenhouse self inductance, and every ordered pair adds its signed mutual
+inductance. Parallel pairs use Grover's closed form with an axial offset; pairs
+on one layer take the geometric mean distance of two equal strips, and
+collinear pairs take the limit of zero distance. Inclined pairs (45 and 135
+degrees, and the underpass against the turns) use a Neumann integral between
+centre filaments, with 16 Gauss points on each filament graded towards both
+ends, so that pairs sharing a corner stay accurate to 0.02%. Perpendicular
+pairs do not couple.
+
+The sum is checked against the current-sheet expression with the octagonal
+coefficients 1.07, 2.29, 0.00 and 0.19 (same work, Table 3.2) on every run,
+and against the modified Wheeler expression (Table 3.1) in the tests. The
+current sheet has no metal thickness, while 3 um of TopMetal2 lowers every
+self term, so the sum reads a few percent low on the real stack. For the
+known geometry of the tests it agrees within 1.2% at 1 um. The cross-check figures are given below
+(spiral without underpass).
+
+===================================  =========  ==========  =============  ==========
+Geometry (outer, turns, w, s)        Metal      Greenhouse  Current sheet  Difference
+===================================  =========  ==========  =============  ==========
+200 um, 3, 10 um, 5 um               1 um       2.130 nH    2.156 nH       -1.2%
+200 um, 3, 10 um, 5 um               3 um       2.080 nH    2.156 nH       -3.5%
+324.76 um, 1.75, 14.27 um, 5 um      3 um       1.883 nH    1.928 nH       -2.3%
+===================================  =========  ==========  =============  ==========
+
+3.2.3 Losses and the pi model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model is the common pi model for silicon substrates (same work, section
+2.2.2) with element values from the segmented model of section 3.1, summed
+over the segments. Rs uses the skin-effect expression of equation 3.1 at the
+design frequency (skin depth 1.87 um in TopMetal2 at 2.4 GHz, about twice the
+DC resistance). Cp is the underpass overlap (equation 3.5) plus the side-wall
+capacitance between neighbouring turns, weighted by the square of the voltage
+between them, with the voltage taken proportional to path length. Cox is half
+the metal area over the oxide on each side. Rsub and Csub follow equations
+3.11 to 3.14.
+
+Q and L are taken at p with n grounded: Q = Im(Z)/Re(Z) and L = Im(Z)/omega.
+The self-resonance frequency is the first frequency at which Im(Z) falls
+through zero. The Q from p to n with VSS floating, which the tank sees, is
+printed as well.
+
+Rs carries tc1, the length-weighted temperature coefficient of its metals
+(3797 ppm/K), so that the model's Q falls with temperature in SPICE. The
+Process Specification gives 3800 ppm/K for TopMetal2, not the 3500 ppm/K
+assumed in the architecture.
+
+3.2.4 Search
+~~~~~~~~~~~~
+
+The search follows Design of Spiral Inductors Using Evolutionary Optimisation
+(section Synthesis of Spiral Inductors). It is scipy's differential evolution
+over outer diameter, turns, width and spacing, with a population of 40, at
+most 100 generations and a fixed seed. The cost is the sum of the absolute
+relative errors of L and Q. A geometry inside the tolerance ranks above every
+geometry outside it, because a low summed error can still leave one of the two
+outside. The search stops after the first generation that holds a geometry
+with both errors within 4% (the tolerance of the section Results of that
+paper), and exits with status 1 and a message naming the nearest geometry's
+figures if none does. The search space is given below.
+
+=================  =================  ============================================
+Parameter          Range              Rule
+=================  =================  ============================================
+outer diameter     60 to 400 um
+turns              1 to 6             in eighths
+width              2 to 30 um         TM2.a
+spacing            2 to 12 um         TM2.b; 5 um for lines wider than 5 um (TM2.bR)
+inner diameter     at least 20% of    hollow centre
+                   the outer
+=================  =================  ============================================
+
+TM2.bR is not checked inside the IND layer, but the synthesis keeps it.
+
+3.3 Metal stack
+---------------
+
+``coil/sg13g2_stack.toml`` holds the figures below, typed from the SG13G2
+Process Specification (Rev. 1.2) and the SG13G2 Layout Rules (Rev. 0.4). The
+PDF was read with a short scratch text extraction, since pdftotext is not
+installed. A missing file, bad TOML, a missing key, a non-numeric value or a
+value that is not positive stops the synthesis with a message naming the
+file and the key.
+
+==============================================  ===========  ==========
+Figure                                          Value        Section
+==============================================  ===========  ==========
+TopMetal2 thickness (TTM2)                      3.0 um       2.16
+TopMetal2 sheet resistance (RSTM2)              11 mOhm      2.13
+TopMetal2 temperature coefficient (TC1RSTM2)    3800 ppm/K   2.13
+TopMetal1 thickness (TTM1)                      2.0 um       2.16
+TopMetal1 sheet resistance (RSTM1)              18 mOhm      2.13
+TopMetal1 temperature coefficient (TC1RSTM1)    3700 ppm/K   2.13
+silicon to TopMetal1 bottom (TSTI to TILDTM1)   6.43 um      2.16
+TopMetal1 to TopMetal2 (TILTM2)                 2.8 um       2.16
+silicon to TopMetal2 bottom                     11.23 um     2.16
+oxide permittivity                              4.1          2.16, 2.17
+substrate resistivity (RSBLK)                   50 Ohm cm    2.13
+==============================================  ===========  ==========
+
+The specification gives no permittivity, so 4.1 is derived from the
+TopMetal2 to TopMetal1 area capacitance (13 aF/um2, section 2.17) across
+TILTM2.
+
+3.4 Verification
+----------------
+
+The tests run with ``build/venv/bin/python -m pytest tests/test_coil*.py``
+(43 tests, 12 s). They cover the known geometry against the current sheet and
+the modified Wheeler expression, Grover's parallel form and the graded
+Neumann rule against independent quadrature and Grover's corner formula, a
+reversed segment, patched signs of the parallel and inclined terms (each must
+fail the known geometry), Q and self-resonance of plain RL and LC cases, the
+ranking of trials in both orders, the metal stack file (missing and four
+garbled cases), an infeasible target (Q=40), and that ``spice/coil.spice``
+matches a fresh run.
+
+The model was also simulated in ngspice through signoff with a scratch
+testbench that drives p with an AC current and grounds n and VSS. Its figures
+agree with the synthesis to four digits.
+
+========  ======  ========  ========
+Corner    Temp    L         Q
+========  ======  ========  ========
+tt        27 C    1.923 nH  9.976
+ss_hot    85 C    1.923 nH  8.232
+ss_cold   -40 C   1.924 nH  13.21
+========  ======  ========  ========
+
+The infeasible target ``L=2.0n Q=40 F=2.4G`` runs all 100 generations
+(4040 evaluations, about 7 s), exits with status 1 and reports its nearest
+geometry (L 2.000 nH, Q 15.46), which is the highest Q that the model reaches
+at 2 nH.
+
+3.5 Limitations
+---------------
+
+- The Process Specification gives no wafer thickness. The substrate branch
+  takes a 100 um depth for the return current. At 2.4 GHz this branch is a
+  small part of the loss, and 30 um or 300 um instead moves Q by -0.8% and
+  +2.3%.
+- Rs is fixed at its 2.4 GHz value. Across 2.18 to 2.72 GHz the skin-effect
+  resistance would run from 3% lower to 4% higher.
+- The skin-effect expression grows more slowly than the metal's resistivity,
+  by about 2600 ppm/K against the 3800 ppm/K carried as tc1, so the model's
+  Q at 85 C (8.23) is about 6% pessimistic.
+- Equation 3.1 assumes that the current crowds to one face of the strip. It
+  doubles the DC resistance at 2.4 GHz and gives the lower of the usual
+  estimates of Q.
+- Leads to the tank, the via stacks and the metal fill near the coil are not
+  modelled, and no EM simulation has been run.
+
+3.6 Findings
+------------
+
+- The parallel closed form takes the log of the distance, which is zero for
+  the collinear halves of each bottom side and for the jogs. Such pairs take
+  the limit, in which the log cancels between the four terms; a test checks
+  that limit against quadrature.
+- A low summed error does not mean that both L and Q are inside 4% (for
+  example 0% and 5%). The search ranks trials inside the tolerance first.
+- The Greenhouse sum reads 3.5% under the current sheet for 3 um metal. The
+  cause is the thickness in the self terms; at 1 um the two agree within 1.2%.
+
+4 Counter
+=========
+
+4.1 Design
+----------
+
+``rtl/freq_counter.sv`` counts div4 cycles over a window of clk_ref cycles.
+Only the 20-bit counter and two-flop synchronisers of the gate and of the
+clear run on clk_div; the window control, the result register and done run on
+clk_ref. rst_n is asserted asynchronously and released through two flops in
+each domain. The window is selected as follows.
+
+==========  ==================  ===========================
+window      clk_ref cycles      Gated time at 20 MHz
+==========  ==================  ===========================
+0           4                   200 ns
+1           64                  3.2 us
+2           1024                51.2 us
+3           16384               819.2 us
+==========  ==================  ===========================
+
+The edge that first samples test_en high after it was low arms the counter
+and drops the clear. The gate opens at the next edge and closes N edges later,
+and count and done are registered one edge after that, so done rises N + 2
+edges after the edge that first saw test_en. The gate opens and closes
+through the same synchroniser, so the count is within one of the div4
+frequency times the gated time.
+
+4.2 Carry
+---------
+
+The counter is five 4-bit nibbles. A registered flag for each of the four
+lower nibbles is set one cycle ahead when that nibble will read 15, and the
+carry into nibble k is the AND of the lower flags with the enable of the cycle
+in which it is applied. A carry registered together with the enable of the
+cycle before would add 16 when the gate closes while the low nibble reads 15
+(0x7F read as 0x8F). ``tests/rtl/counter_boundary_tb.sv`` stops the count at
+every low-nibble value from 0x70 to 0x7F and at 0xFF, 0xFFF and 0xFFFF,
+and compares each count with the number of div4 edges that saw the
+synchronised gate and with the ideal count. The planted fault
+counter_stale_carry restores the registered enable and is caught there.
+
+4.3 Cosimulation and netlist
+----------------------------
+
+The whole bench runs the counter in ngspice through d_cosim. vlnggen compiles
+``rtl/cosim/freq_counter_cosim.sv``, which carries every pin in one input and
+one output vector because vlnggen reorders the ports of its top. vlnggen names
+its library after the first source with a .v suffix, so the Makefile copies
+the wrapper under that name into build/cosim. The bridges into and out of
+d_cosim have 1 ps and 10 ps delays set explicitly.
+
+For the power bench, Yosys maps the counter onto sg13g2_stdcell at the typical
+Liberty (``scripts/synth_counter.tcl``), and ``scripts/counter_spice.py``
+writes the mapped netlist as a subcircuit of the kit's standard-cell SPICE.
+The netlist holds 243 cells, 75 of them flops.
+

@@ -1,0 +1,19 @@
+* ============================================================================
+* vco_core.spice   VCO core: pair, tail, bank and varactor
+* ============================================================================
+.subckt vco_core outp outn vtune b0 b1 b2 en iref ipre VDD VSS
+
+* Pair lengths are 0.30 um (NMOS) and 0.13 um (PMOS). The pair gate-source
+* voltages at 1.25 mA add to 1.036 V at ss_cold and 0.913 V at ss_hot, below
+* VDD - 0.10 V = 1.04 V (benches/sizing/pair_vgs.sp).
+Xpair  outp outn tail VSS             cross_pair
+Xtail  iref en tail ipre VDD VSS      tail_mirror
+Xbank  outp outn b0 b1 b2 VDD VSS     cap_bank
+Xvar   outp outn vtune VSS            varactor_pair
+
+* wire loads, estimated
+Cwirep  outp  VSS  60f
+Cwiren  outn  VSS  60f
+Cwiret  tail  VSS  50f    $ includes the PMOS pair n-well
+
+.ends vco_core
