@@ -62,12 +62,12 @@ build/cosim/freq_counter_cosim.so: rtl/freq_counter.sv rtl/cosim/freq_counter_co
 
 counter: build/counter/freq_counter.spice
 
-build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl scripts/counter_spice.py
+build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl scripts/counter_spice.py $(VENV)/.done
 	mkdir -p build/counter
 	COUNTER_LIB=$(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	COUNTER_OUT=build/counter/freq_counter \
 	TMPDIR=/tmp yosys -q -l build/counter/synth.log -c scripts/synth_counter.tcl
-	python3 scripts/counter_spice.py build/counter/freq_counter.json \
+	$(PYTHON) scripts/counter_spice.py build/counter/freq_counter.json \
 	    $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 # ----------------------------------------------------------------------------
