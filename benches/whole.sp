@@ -69,42 +69,45 @@ save v(outp) v(outn) v(div4) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v
 + v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19)
 tran 2p 450n
 
-* count at done; a missing done voids the run
+* count at done; without done nothing is printed and the post script fails
 let half = vddc/2
+let t_done = 0
 meas tran t_done when v(done)=$&half rise=1
-let t_read = t_done + 2n
-let count = 0
-meas tran c0v  find v(c0)  at=$&t_read
-meas tran c1v  find v(c1)  at=$&t_read
-meas tran c2v  find v(c2)  at=$&t_read
-meas tran c3v  find v(c3)  at=$&t_read
-meas tran c4v  find v(c4)  at=$&t_read
-meas tran c5v  find v(c5)  at=$&t_read
-meas tran c6v  find v(c6)  at=$&t_read
-meas tran c7v  find v(c7)  at=$&t_read
-meas tran c8v  find v(c8)  at=$&t_read
-meas tran c9v  find v(c9)  at=$&t_read
-meas tran c10v find v(c10) at=$&t_read
-meas tran c11v find v(c11) at=$&t_read
-meas tran c12v find v(c12) at=$&t_read
-meas tran c13v find v(c13) at=$&t_read
-meas tran c14v find v(c14) at=$&t_read
-meas tran c15v find v(c15) at=$&t_read
-meas tran c16v find v(c16) at=$&t_read
-meas tran c17v find v(c17) at=$&t_read
-meas tran c18v find v(c18) at=$&t_read
-meas tran c19v find v(c19) at=$&t_read
-let count = (c0v gt half) + 2*(c1v gt half) + 4*(c2v gt half) + 8*(c3v gt half)
-+ + 16*(c4v gt half) + 32*(c5v gt half) + 64*(c6v gt half) + 128*(c7v gt half)
-+ + 256*(c8v gt half) + 512*(c9v gt half) + 1024*(c10v gt half) + 2048*(c11v gt half)
-+ + 4096*(c12v gt half) + 8192*(c13v gt half) + 16384*(c14v gt half) + 32768*(c15v gt half)
-+ + 65536*(c16v gt half) + 131072*(c17v gt half) + 262144*(c18v gt half) + 524288*(c19v gt half)
-let done_ns = t_done*1e9
-echo "count = $&count"
-echo "done_ns = $&done_ns"
-echo "count $&count" > whole_count.txt
-echo "done_ns $&done_ns" >> whole_count.txt
-echo "vdd $&vddc" >> whole_count.txt
+if t_done > 0
+  let t_read = t_done + 2n
+  meas tran c0v  find v(c0)  at=$&t_read
+  meas tran c1v  find v(c1)  at=$&t_read
+  meas tran c2v  find v(c2)  at=$&t_read
+  meas tran c3v  find v(c3)  at=$&t_read
+  meas tran c4v  find v(c4)  at=$&t_read
+  meas tran c5v  find v(c5)  at=$&t_read
+  meas tran c6v  find v(c6)  at=$&t_read
+  meas tran c7v  find v(c7)  at=$&t_read
+  meas tran c8v  find v(c8)  at=$&t_read
+  meas tran c9v  find v(c9)  at=$&t_read
+  meas tran c10v find v(c10) at=$&t_read
+  meas tran c11v find v(c11) at=$&t_read
+  meas tran c12v find v(c12) at=$&t_read
+  meas tran c13v find v(c13) at=$&t_read
+  meas tran c14v find v(c14) at=$&t_read
+  meas tran c15v find v(c15) at=$&t_read
+  meas tran c16v find v(c16) at=$&t_read
+  meas tran c17v find v(c17) at=$&t_read
+  meas tran c18v find v(c18) at=$&t_read
+  meas tran c19v find v(c19) at=$&t_read
+  let count = (c0v gt half) + 2*(c1v gt half) + 4*(c2v gt half) + 8*(c3v gt half)
+  let count = count + 16*(c4v gt half) + 32*(c5v gt half) + 64*(c6v gt half) + 128*(c7v gt half)
+  let count = count + 256*(c8v gt half) + 512*(c9v gt half) + 1024*(c10v gt half)
+  let count = count + 2048*(c11v gt half) + 4096*(c12v gt half) + 8192*(c13v gt half)
+  let count = count + 16384*(c14v gt half) + 32768*(c15v gt half) + 65536*(c16v gt half)
+  let count = count + 131072*(c17v gt half) + 262144*(c18v gt half) + 524288*(c19v gt half)
+  let done_ns = t_done*1e9
+  echo "count = $&count"
+  echo "done_ns = $&done_ns"
+  echo "count $&count" > whole_count.txt
+  echo "done_ns $&done_ns" >> whole_count.txt
+  echo "vdd $&vddc" >> whole_count.txt
+end
 
 * waves for the post script
 let vdiff = v(outp) - v(outn)

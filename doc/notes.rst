@@ -719,3 +719,101 @@ Liberty (``scripts/synth_counter.tcl``), and ``scripts/counter_spice.py``
 writes the mapped netlist as a subcircuit of the kit's standard-cell SPICE.
 The netlist holds 243 cells, 75 of them flops.
 
+5 Whole circuit
+===============
+
+The figures of this chapter come from the CI run of 2026-12-25
+(``signoff run signoff/armtank.toml`` on a clean clone). Every bench loads the
+tank with the prescaler chain and 20 fF on each output, and div4 with the
+counter's clock input (section 2.3).
+
+5.1 Coverage and division
+-------------------------
+
+The coverage bench runs every band at both vtune ends. divide_core runs every
+band at vtune = VDD/2, band 0 at VDD and band 7 at 0 V, and counts the runs
+where div4 is not the tank frequency over four. The table gives both at each
+corner.
+
+=================  ========  =========  =====================  ============
+Corner             low_ghz   high_ghz   divide_core.failures   band 3, 0 V
+=================  ========  =========  =====================  ============
+tt                 2.1407    2.8022     0                      2.3495 GHz
+ss_cold            2.1261    2.8186     0                      2.3520 GHz
+ff_cold            2.1033    2.6928     0                      2.2765 GHz
+ss_cold_lowcap     2.1939    2.8196     0                      2.3894 GHz
+ff_cold_highcap    2.0424    2.6921     0                      2.2432 GHz
+ss_hot             not run   not run    not run                2.3986 GHz
+ss_hot_lowcap      not run   not run    not run                2.4401 GHz
+=================  ========  =========  =====================  ============
+
+At ss_hot and ss_hot_lowcap only the runs at vtune 0 V complete (section 5.4).
+
+5.2 Count
+---------
+
+The whole bench runs the macro at band 3 with vtune at VDD/2 and the counter
+in d_cosim, with a 20 MHz reference and window 4. done rises at 426.06 ns at
+every corner, N + 2 reference edges after the edge that first sees test_en.
+
+=================  ==========  ======  =================  =============  ============
+Corner             freq_ghz    count   expected count     count_error    div4 edge
+=================  ==========  ======  =================  =============  ============
+tt                 2.4504      122     122.52             0.52           0.040 ns
+ss_cold            2.4402      122     122.01             0.01           0.049 ns
+ff_cold            2.3810      119     119.05             0.05           0.029 ns
+ss_cold_lowcap     2.4805      125     124.02             0.98           0.049 ns
+ff_cold_highcap    2.3444      118     117.22             0.78           0.029 ns
+=================  ==========  ======  =================  =============  ============
+
+The expected count is the div4 frequency over the gated 200 ns times 200 ns.
+The div4 edge is the slowest 20% to 80% edge into the counter's clock input.
+
+5.3 Power
+---------
+
+The power bench makes two transistor runs at tt and 1.2 V. The macro in test
+mode at band 3 and vtune = VDD/2, with its div4 load, draws 4.06 mA (4.875 mW)
+over 60 to 100 ns, with div4 at 611 MHz. The counter, synthesized onto
+sg13g2_stdcell and simulated on the kit's standard-cell SPICE, is clocked at
+611 MHz through a copy of cml_to_cmos and draws 0.439 mW over 30 div4 cycles
+in its counting state. The bench fails unless the lowest count bit toggles
+through that window. The total is 5.314 mW against 8.4 mW.
+
+5.4 Varactor model at 85 C
+--------------------------
+
+The kit's sg13_hv_svaricap carries a well-to-substrate diode whose junction
+potential (vj = 0.1 V with the default temperature equation) crosses zero at
+52.5 C. Above that, any run in which the varactor well sits more than about
+30 mV above VSS stops at its first time point. At ss_hot this stops every
+run with vtune above 0 V. It also stops runs at vtune 0 V that start from an
+enable edge: the tank's common mode moves as the tail comes up, and the
+varactor couples that step into the well through the 1 kOhm vtune source (a
+whole run at ss_hot with vtune at 0 V stopped at 3.3 ns). The swing bench
+starts enabled, so its vtune = 0 V runs complete. The own row swing_vtune_low
+runs bands 0 and 7 at vtune 0 V at ss_hot, which holds the least amplitude of
+the swing row, and read 555 mV. coverage, swing, divide_core and count stay
+in the pending list for ss_hot and ss_hot_lowcap.
+
+5.5 Run time
+------------
+
+The CI run took 20 minutes after installation on 8 cores, of which signoff's
+spec check took 19.5 minutes. The CPU time of each bench, summed over its
+runs, is given below.
+
+==============  ======  ============  ==========================
+Bench           Runs    CPU minutes   Longest run
+==============  ======  ============  ==========================
+coverage        7       13.2          2.3 min (ff_cold)
+divide_core     7       29.4          6.1 min (ff_cold)
+divide_drive    20      4.4           0.2 min
+whole           7       19.7          4.4 min (ff_cold)
+power           1       12.2          12.2 min (tt)
+swing           1       0.5           0.5 min (ss_hot)
+startup         1       0.6           0.6 min (ss_cold)
+==============  ======  ============  ==========================
+
+The ss_hot and ss_hot_lowcap runs stop early, so a run with a mended varactor
+model would add about 25 CPU minutes.

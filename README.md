@@ -31,9 +31,24 @@ frequency as a number. The spiral is synthesized by evolutionary search.
 
 The table below gives the figures of the specification's rows from the
 schematic (every block as transistors with estimated wire loads, the coil as
-its synthesized pi model). RESULTS_RUN
+its synthesized pi model). Every figure comes from the CI run of 2026-12-25
+(`signoff run signoff/armtank.toml` on a clean clone, SIGNOFF OPEN), at the
+four corners of the specification and three corners that cross the MIM error
+against the varactor oxide error (ss_hot_lowcap, ss_cold_lowcap,
+ff_cold_highcap). The worst corner is named.
 
-RESULTS_TABLE
+| Row | Limit | Figure, schematic | Worst corner | Status |
+|---|---|---|---|---|
+| coverage_low | at most 2.28 GHz | 2.194 GHz | ss_cold_lowcap | met at five corners; ss_hot and ss_hot_lowcap do not run (kit model, section 5) |
+| coverage_high | at least 2.60 GHz | 2.692 GHz | ff_cold_highcap | met at five corners; ss_hot and ss_hot_lowcap do not run |
+| swing | at least 400 mV | 555 mV at vtune 0 V | ss_hot | the vtune = VDD runs do not run; own row swing_vtune_low met |
+| startup | at most 50 ns | 9.69 ns | ss_cold | met |
+| divide_core | 0 failures | 0 | every corner run | met at five corners; ss_hot and ss_hot_lowcap do not run |
+| divide_drive | 0 failures | 0 in 20 mismatch samples | ss_hot, ss_cold | met |
+| function_typical | 2.28 to 2.60 GHz | 2.450 GHz | tt | met |
+| count | at most 2 | 0.98 | ss_cold_lowcap | met at five corners; ss_hot and ss_hot_lowcap do not run |
+| power | at most 8.4 mW | 5.31 mW (analog 4.88, counter 0.44) | tt | met |
+| model, phase_noise, logic rows | | | | not built yet |
 
 ## 2 Use
 
@@ -88,6 +103,6 @@ The project needs the following tools, installed on the build machine.
 Open rows, parts and planted faults are listed in `signoff/pending`, which CI
 prints. The kit's sg13_hv_svaricap model stops every transient above 52.5 C
 with the varactor well biased, so the rows that tune the varactor cannot run
-at ss_hot (doc/notes.rst, section 1.4). The real-number model, the phase-noise
+at ss_hot (doc/notes.rst, section 5.4). The real-number model, the phase-noise
 estimate, the counter's own bench, reset test and flow, the layout of the
 core and the datasheet are not built yet.
