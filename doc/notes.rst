@@ -411,7 +411,17 @@ Tail in triode at ss_cold
   against tt. A diode-connected NMOS at the divider's foot now makes vcm
   follow the clock-pair gate-source voltage.
 
-2.6 Open items
+2.6 Planted fault
+-----------------
+
+The fault prescaler_clock_phase (``tests/faults/prescaler_clock_phase.patch``)
+clocks the slave latch of the second stage with the master's phase, a slip in
+the order of the clock pins. Both latches are then transparent in the same
+half period. A divide_drive run at ss_hot on the patched copy (signoff sim,
+no mismatch) read 4 failures of 5 frequencies, and signoff's faults check
+reruns the divide_drive row on a patched copy in every CI run.
+
+2.7 Open items
 --------------
 
 - The converter's tail comes from its own resistor reference, so its static
