@@ -732,8 +732,9 @@ The netlist holds 243 cells, 75 of them flops.
 5 Whole circuit
 ===============
 
-The figures of this chapter come from the CI run of 2026-12-25
-(``signoff run signoff/armtank.toml`` on a clean clone). Every bench loads the
+The figures of this chapter come from the last CI run of 2026-12-25
+(``signoff run signoff/armtank.toml`` on a clean clone), which repeated the
+figures of the first run exactly. Every bench loads the
 tank with the prescaler chain and 20 fF on each output, and div4 with the
 counter's clock input (section 2.3).
 
@@ -809,9 +810,10 @@ in the pending list for ss_hot and ss_hot_lowcap.
 5.5 Run time
 ------------
 
-The CI run took 20 minutes after installation on 8 cores, of which signoff's
-spec check took 19.5 minutes. The CPU time of each bench, summed over its
-runs, is given below.
+The first CI run took 20 minutes after installation on 8 cores, of which
+signoff's spec check took 19.5 minutes. The CPU time of each bench in that
+run, summed over its runs, is given below. The last run, with the own swing
+row and the second planted fault, took 23 minutes.
 
 ==============  ======  ============  ==========================
 Bench           Runs    CPU minutes   Longest run
@@ -827,3 +829,32 @@ startup         1       0.6           0.6 min (ss_cold)
 
 The ss_hot and ss_hot_lowcap runs stop early, so a run with a mended varactor
 model would add about 25 CPU minutes.
+
+6 Integration findings
+======================
+
+Count read after an aborted run
+   Cause: the whole bench set the count to 0 before reading the count bits,
+   so a run that stopped early printed count = 0 as if it had been read
+   (seen at ss_hot). Fix: the bits are read and the count printed only when
+   done has risen; otherwise the deck prints no count and the post script
+   fails on its missing input.
+
+done after the end of the run
+   Cause: in the first cosimulation run the reset was released at 60 ns and
+   test_en raised at 100 ns, so the two-flop reset release in the clk_ref
+   domain moved the first sampling edge to 175 ns and done to 475 ns, past the
+   450 ns run. Fix: reset released at 10 ns and test_en raised at 80 ns, so
+   done rises at 426 ns.
+
+Slow counter run in the power bench
+   Cause: a 5 ps transient step on 243 standard cells (about 3,000
+   transistors) held the counter run to the step, which had not finished
+   after 10 CPU minutes and was stopped.
+   Fix: a 20 ps step, a 200 MHz reference until the gate opens, and 30 div4
+   cycles from 30 ns; the run takes 12 minutes at tt.
+
+Cells of a command bench
+   Cause: the power bench named one cell, so its netlist held only
+   cml_to_cmos and the macro did not elaborate. Fix: the bench lists every
+   leaf block in cell.
