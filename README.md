@@ -33,9 +33,8 @@ The table below gives the figures of the specification's rows from the
 schematic (every block as transistors with estimated wire loads, the coil as
 its synthesized pi model). Every figure comes from the last CI run of
 2026-12-25 (`signoff run signoff/armtank.toml` on a clean clone, SIGNOFF
-OPEN), at the
-four corners of the specification and three corners that cross the MIM error
-against the varactor oxide error (ss_hot_lowcap, ss_cold_lowcap,
+OPEN), at the four corners of the specification and three corners that cross
+the MIM error against the varactor oxide error (ss_hot_lowcap, ss_cold_lowcap,
 ff_cold_highcap). The worst corner is named.
 
 | Row | Limit | Figure, schematic | Worst corner | Status |
