@@ -29,17 +29,7 @@ def failed(division):
 
 
 def read_vdd(path):
-    try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {path}: {error.strerror}") from None
-    if len(words) != 2 or words[0] != "vdd":
-        raise waves.WaveError(f"{path}: expected 'vdd VALUE'")
-    try:
-        return float(words[1])
-    except ValueError:
-        raise waves.WaveError(f"{path}: vdd is not numeric") from None
+    return waves.read_values(path, ("vdd",))["vdd"]
 
 
 def run():

@@ -41,6 +41,29 @@ def load_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_values(path, keys):
+    """A file of 'name value' lines that holds exactly the given names."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) != 2:
+                    raise WaveError(f"{path}: unreadable line '{line.strip()}'")
+                values[words[0]] = float(words[1])
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError:
+        raise WaveError(f"{path}: a value is not numeric") from None
+    for key in keys:
+        if key not in values:
+            raise WaveError(f"{path}: no {key}")
+    extra = sorted(set(values) - set(keys))
+    if extra:
+        raise WaveError(f"{path}: unexpected {', '.join(extra)}")
+    return values
+
+
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------

@@ -13,22 +13,7 @@ GATE_CLOSE_S = 375e-9
 
 
 def read_count(path):
-    values = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                words = line.split()
-                if len(words) != 2:
-                    raise waves.WaveError(f"{path}: unreadable line '{line.strip()}'")
-                values[words[0]] = float(words[1])
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError:
-        raise waves.WaveError(f"{path}: a value is not numeric") from None
-    for key in ("count", "done_ns", "vdd"):
-        if key not in values:
-            raise waves.WaveError(f"{path}: no {key}")
-    return values
+    return waves.read_values(path, ("count", "done_ns", "vdd"))
 
 
 def judge(table, result, gate_open=GATE_OPEN_S, gate_close=GATE_CLOSE_S):
