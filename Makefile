@@ -3,24 +3,38 @@
 # ============================================================================
 
 SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
+KIT_ROOT ?= /opt/pdk
 VENV     ?= build/venv
 PYTHON3  ?= python3
 PYTHON   := $(VENV)/bin/python
 CONFIG   := signoff/armtank.toml
 CORNERS  := tt ss_hot ss_cold ff_cold
-STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT      := build/kit/.done
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-export PDK_ROOT
+
+# Every simulation runs on the installed kit with the varactor diode update
+# (scripts/kit_overlay.sh), never on the kit as installed.
+export PDK_ROOT := $(abspath build/kit)
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 L ?= 2.0n
 Q ?= 10
 F ?= 2.4G
 
-.PHONY: all venv coil coil-check cosim counter test test-python test-rtl \
-        typ corners check clean
+.PHONY: all kit venv coil coil-check cosim counter test test-python test-rtl \
+        sim typ corners check clean
 
-all: cosim counter coil-check
+all: kit cosim counter coil-check
+
+# ----------------------------------------------------------------------------
+# Kit overlay
+# ----------------------------------------------------------------------------
+
+kit: $(KIT)
+
+$(KIT): scripts/kit_overlay.sh kit/svaricap_dsubw_vj.patch
+	bash scripts/kit_overlay.sh $(KIT_ROOT) build/kit kit/svaricap_dsubw_vj.patch
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -62,7 +76,7 @@ build/cosim/freq_counter_cosim.so: rtl/freq_counter.sv rtl/cosim/freq_counter_co
 
 counter: build/counter/freq_counter.spice
 
-build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl scripts/counter_spice.py $(VENV)/.done
+build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl scripts/counter_spice.py $(VENV)/.done $(KIT)
 	mkdir -p build/counter
 	COUNTER_LIB=$(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	COUNTER_OUT=build/counter/freq_counter \
@@ -76,8 +90,8 @@ build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl 
 
 test: test-python test-rtl
 
-test-python: venv
-	$(PYTHON) -m pytest -q tests
+test-python: venv kit
+	KIT_ROOT=$(KIT_ROOT) $(PYTHON) -m pytest -q tests
 
 test-rtl:
 	mkdir -p build/rtl
@@ -88,6 +102,11 @@ test-rtl:
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+
+# one bench at one corner while designing
+sim: all
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]"; exit 1; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 typ: all
 	signoff sim $(CONFIG) coverage --corner tt
