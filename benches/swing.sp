@@ -35,10 +35,7 @@ Xload   div4 vdd 0 div4_load
 Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
 
 .option method=gear reltol=1e-4
-* Highest vtune; 0 V gives the stand-in run at 85 C (see the configuration).
-.param tune_top = {vdd}
 .csparam vddc = {vdd}
-.csparam tune_top_c = {tune_top}
 
 .control
 set num_threads=1
@@ -52,7 +49,7 @@ foreach band 0 7
   alter vb1 dc = ($band/7)*vddc
   alter vb2 dc = ($band/7)*vddc
   foreach end 0 1
-    alter vtune dc = $end*tune_top_c
+    alter vtune dc = $end*vddc
     tran 2p 30n 0 2p
     let vdiff = v(outp) - v(outn)
     let peak = 0

@@ -1,0 +1,63 @@
+* ============================================================================
+* band_step.sp   band change while oscillating
+* ============================================================================
+
+.include spice/vco_core.spice
+.include spice/prescaler.spice
+.include spice/armtank.spice
+.include benches/div4_load.spice
+
+* 1 steps band 0 to 7 at 20 ns, 0 steps band 7 to 0
+.param rising = 1
+.param from = {(1 - rising)*vdd}
+.param to = {rising*vdd}
+
+* supply and reference
+Vdd     vdd     0       {vdd}
+Iref    vdd     iref    50u
+Rref    vdd     iref    1meg
+
+* controls: vtune mid-rail, every band bit steps with a 100 ps edge
+Ven     en_src  0       {vdd}
+Ren     en_src  en      100
+Vtune   tune_src 0      {vdd/2}
+Rtune   tune_src vtune  1k
+Vb0     b0_src  0       pwl(0 {from} 20n {from} 20.1n {to})
+Vb1     b1_src  0       pwl(0 {from} 20n {from} 20.1n {to})
+Vb2     b2_src  0       pwl(0 {from} 20n {from} 20.1n {to})
+Rb0     b0_src  b0      100
+Rb1     b1_src  b1      100
+Rb2     b2_src  b2      100
+
+* macro with its loads: LO buffers and the counter's clock input
+Xdut    outp outn div4 vtune b0 b1 b2 en iref vdd 0 armtank
+Clop    outp    0       20f
+Clon    outn    0       20f
+Xload   div4 vdd 0 div4_load
+
+* The core starts enabled from its balanced operating point, so a 10 mV
+* differential kick at 0.1 ns starts each run.
+Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(outp) v(outn)
+
+* band 0 to 7
+tran 2p 90n 15n 2p
+let vdiff = v(outp) - v(outn)
+wrdata band_step_up.txt vdiff
+
+* band 7 to 0
+alterparam rising = 0
+reset
+tran 2p 90n 15n 2p
+let vdiff = v(outp) - v(outn)
+wrdata band_step_down.txt vdiff
+.endc
+.end
