@@ -8,7 +8,7 @@
 
 Vdd     vdd     0       {vdd}
 In      vdd     ndrain  1.25m
-Xn      ndrain ndrain 0 0 sg13_lv_nmos w=200u l={nlength} ng=4
+Xn      ndrain ndrain 0 0 sg13_lv_nmos w=200u l={nlength} ng=8
 Ip      pdrain  0       1.25m
 Xp      pdrain pdrain vdd vdd sg13_lv_pmos w=280u l={plength} ng=28
 
