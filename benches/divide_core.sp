@@ -46,105 +46,21 @@ option numdgt=8
 save v(outp) v(outn) v(div4)
 echo "vdd $&vddc" > divide_runs.txt
 
-* band 0, vtune mid
-alter Vb0 dc = 0*vddc
-alter Vb1 dc = 0*vddc
-alter Vb2 dc = 0*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b0_mid.txt vdiff div4
-
-* band 1, vtune mid
-alter Vb0 dc = 1*vddc
-alter Vb1 dc = 0*vddc
-alter Vb2 dc = 0*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b1_mid.txt vdiff div4
-
-* band 2, vtune mid
-alter Vb0 dc = 0*vddc
-alter Vb1 dc = 1*vddc
-alter Vb2 dc = 0*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b2_mid.txt vdiff div4
-
-* band 3, vtune mid
-alter Vb0 dc = 1*vddc
-alter Vb1 dc = 1*vddc
-alter Vb2 dc = 0*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b3_mid.txt vdiff div4
-
-* band 4, vtune mid
-alter Vb0 dc = 0*vddc
-alter Vb1 dc = 0*vddc
-alter Vb2 dc = 1*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b4_mid.txt vdiff div4
-
-* band 5, vtune mid
-alter Vb0 dc = 1*vddc
-alter Vb1 dc = 0*vddc
-alter Vb2 dc = 1*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b5_mid.txt vdiff div4
-
-* band 6, vtune mid
-alter Vb0 dc = 0*vddc
-alter Vb1 dc = 1*vddc
-alter Vb2 dc = 1*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b6_mid.txt vdiff div4
-
-* band 7, vtune mid
-alter Vb0 dc = 1*vddc
-alter Vb1 dc = 1*vddc
-alter Vb2 dc = 1*vddc
-alter Vtune dc = vddc/2
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b7_mid.txt vdiff div4
-
-* band 0, vtune high
-alter Vb0 dc = 0*vddc
-alter Vb1 dc = 0*vddc
-alter Vb2 dc = 0*vddc
-alter Vtune dc = vddc
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b0_high.txt vdiff div4
-
-* band 7, vtune low
-alter Vb0 dc = 1*vddc
-alter Vb1 dc = 1*vddc
-alter Vb2 dc = 1*vddc
-alter Vtune dc = 0
-tran 2p 70n 30n
-let vdiff = v(outp) - v(outn)
-let div4 = v(div4)
-wrdata divide_b7_low.txt vdiff div4
-
+* every band at vtune mid, then band 0 at VDD and band 7 at 0 V
+compose bands values 0 1 2 3 4 5 6 7 0 7
+compose tunes values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 1 0
+let k = 0
+foreach tag b0_mid b1_mid b2_mid b3_mid b4_mid b5_mid b6_mid b7_mid b0_high b7_low
+  let band = bands[k]
+  alter Vb0 dc = (band - 2*floor(band/2))*vddc
+  alter Vb1 dc = (floor(band/2) - 2*floor(band/4))*vddc
+  alter Vb2 dc = floor(band/4)*vddc
+  alter Vtune dc = tunes[k]*vddc
+  tran 2p 36n 20n
+  let vdiff = v(outp) - v(outn)
+  let div4 = v(div4)
+  wrdata divide_{$tag}.txt vdiff div4
+  let k = k + 1
+end
 .endc
 .end

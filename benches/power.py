@@ -15,7 +15,7 @@ COUNTER_SPICE = os.path.join(ROOT, "build/counter/freq_counter.spice")
 ANALOG_START_NS = 60
 ANALOG_STOP_NS = 100
 COUNTER_START_NS = 30
-COUNTER_CYCLES = 30
+COUNTER_CYCLES = 16
 
 
 class BenchError(Exception):

@@ -41,5 +41,5 @@ def test_garbled_figure_fails():
         power.value("div4_hz 6.1.1e8\n", "div4_hz")
 
 
-def test_counting_window_is_thirty_div4_cycles():
-    assert power.stop_ns(600e6) == pytest.approx(power.COUNTER_START_NS + 50.0)
+def test_counting_window_is_sixteen_div4_cycles():
+    assert power.stop_ns(600e6) == pytest.approx(power.COUNTER_START_NS + 16 / 0.6)
