@@ -11,9 +11,11 @@ Armtank design review
 
 The plan was reviewed before design work against the customer specification
 and the locked limits, by working concrete failing cases through it by hand.
-A second reading of the plan added two cases (rows 8 and 9). Each row below
-gives the failing case, its severity, the fix taken into the design, and the
-bench, test or run that covers it.
+A second reading of the plan added two cases (rows 8 and 9), and a review of
+the first landing added rows 10 to 16. Each row below gives the failing case,
+its severity, the fix taken into the design, and the bench, test or run that
+covers it. Rows 13 to 15 concern the counter and are not closed yet, so they
+stand in signoff/pending and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +50,7 @@ bench, test or run that covers it.
        current once the core oscillates.
      - Gate-source sweep benches/sizing/pair_vgs.sp at ss_cold and ss_hot and
        tail operating point benches/sizing/tail_settle.sp (design notes,
-       sections 1.2.1 and 1.2.4); startup at ss_cold; swing at ss_hot, which
-       the kit's varactor model stops (pending list).
+       sections 1.2.1 and 1.2.4); startup at ss_cold; swing at ss_hot.
    * - 3
      - A 50 uA reference slews the large tail gate too slowly, and the 1 mV
        kick decays meanwhile, so start-up exceeds 50 ns.
@@ -101,10 +102,8 @@ bench, test or run that covers it.
        project's configuration (ss_hot_lowcap and ss_cold_lowcap with low MIM,
        ff_cold_highcap with high MIM), where every row without corners of its
        own runs.
-     - coverage, divide_core and whole at the three crossed corners;
-       ss_hot_lowcap is stopped by the kit's varactor model (pending list)
-       and was run on a corrected copy of the models (design notes, section
-       1.3.1).
+     - coverage, divide_core and whole at the three crossed corners, on the
+       kit overlay of row 10 at ss_hot_lowcap.
    * - 9
      - A look-ahead carry registered with the enable of the cycle before adds
        16 when the gate closes while the low nibble reads 15 (0x7F read as
@@ -115,6 +114,46 @@ bench, test or run that covers it.
      - Counter boundary testbench stopping the count at every low-nibble
        value and at 0xFF, 0xFFF and 0xFFFF; planted fault
        counter_stale_carry.
+   * - 10
+     - The installed kit's sg13_hv_svaricap well diode (vj = 0.1 V) stops
+       every transient with the varactor well biased above 52.5 C, so
+       coverage, swing, divide_core and count could not run at ss_hot and
+       ss_hot_lowcap.
+     - high
+     - Kit overlay with the kit maintainers' fix (vj = 0.3357 V), built by
+       make kit; every simulation target points PDK_ROOT at it.
+     - coverage, swing, divide_core and count at ss_hot and ss_hot_lowcap in
+       CI; tests/test_kit_overlay.py shows that the overlay differs from the
+       kit in that parameter alone.
+   * - 11
+     - A band change from 0 to 7 while oscillating settled only after tens of
+       nanoseconds (50 ns to 0.1% at tt in the band_step bench), because the
+       off plates sat at VDD and weak pull-downs had to discharge them before
+       the switch conducted. A tester that sets band and test_en together
+       counts an unsettled tank.
+     - high
+     - Strong plate pull-downs, which conduct only beside a conducting
+       switch, and a PMOS pull-up pair that an RC-delayed copy of the bit
+       opens for about 5 ns after the bit falls. The weak hold pull-ups stay.
+     - band_step bench and own row band_step (at most 20 ns) at every corner.
+   * - 12
+     - The NMOS pair's 50 um fingers carry a distributed gate resistance of
+       about 100 Ohm a device with one contacted end, which the kit model and
+       a capacitance-only extraction never see.
+     - medium
+     - 25 um fingers with both gate ends contacted: 6.9 Ohm and 4.2 ps at the
+       worst-case sheet resistance, 1.1% of the period at 2.6 GHz. The
+       headroom sweep was rerun at that width and costs 16 mV.
+     - Design notes, section 1.2.5 and the sweep of 1.2.1; swing and
+       coverage on the extracted core.
+   * - 16
+     - CI measured 103 CPU minutes in 24.7 minutes of wall time, set by its
+       longest runs, and the drawn core, band_step and the 85 C runs add
+       more.
+     - medium
+     - divide_core shortened to 36 ns a run, the power bench's counter run
+       to 16 div4 cycles, and the configurations run side by side.
+     - Per-bench and wall times of the final CI run in section 2.
 
 2. CI time
 ==========

@@ -44,21 +44,31 @@ The device sizes are given in the following table.
 =============  ==================================  ==================================
 Block          Device                              Size
 =============  ==================================  ==================================
-cross_pair     NMOS pair                           200 um / 0.30 um, 4 fingers
+cross_pair     NMOS pair, gates contacted both ends    200 um / 0.30 um, 8 fingers
 cross_pair     PMOS pair, n-well on tail           280 um / 0.13 um, 28 fingers
 tail_mirror    iref diode, pre-mirror              4 um and 16 um / 1 um
 tail_mirror    PMOS diode, tail, ipre branch       40, 500 and 10 um / 0.3 um
 tail_mirror    enable switch, gate pull-up         8 um and 1 um / 0.13 um
 cap_bank       unit: two MIM squares, switch       14 um x 14 um, 48 um / 0.13 um
-cap_bank       plate pull-downs and pull-ups       0.5 um / 2 um
+cap_bank       plate pull-downs, a unit                1 um / 0.13 um
+cap_bank       plate hold pull-ups                 0.5 um / 2 um
+cap_bank       timed pull-up pair, a unit           2 um / 0.13 um, two in series
+cap_bank       pull-up timer, a bit                rppd 0.5 um x 60 um, MIM 10 um x 10 um
 varactor_pair  five sg13_hv_svaricap cells         w 9.74 um, l 0.8 um, Nx 10
 vco_core       wire load estimate                  60 fF a tank node, 50 fF on tail
 =============  ==================================  ==================================
 
 The bank holds the plates of a switched-off unit at VDD through small PMOS
-pull-ups, as well as holding switched-on plates at VSS. The reverse bias cuts
+pull-ups, and the plates of a switched-on unit at VSS. The reverse bias cuts
 the switch junction capacitance and keeps the tank swing from forward-biasing
-the junctions.
+the junctions. A band change must settle within 20 ns (section 1.3.4), so the
+plates are moved by stronger devices than the ones that hold them. The
+pull-downs are strong, because they conduct only while the switch beside them
+conducts and add nothing to the tank loss. A pull-up must stay weak in the off
+state, where it ties the plate to VDD, so a falling bit charges its plates
+through a PMOS pair in series. One PMOS of the pair is gated by the bit and
+the other by an RC-delayed inverse of the bit. The pair conducts for about
+5 ns after the bit falls and is off in both steady states.
 
 1.2 Sizing
 ----------
@@ -84,10 +94,27 @@ Length      ss_cold      ss_hot      tt
 No common length meets VDD - 0.10 V = 1.04 V at ss_cold. The NMOS voltage
 falls with length, but at 1.25 mA the PMOS voltage rises with it, and the
 kit's threshold falls only about 25 mV between 0.13 um and 0.30 um. The NMOS
-pair is therefore at 0.30 um and the PMOS pair at 0.13 um, which gives 1.036 V
-at ss_cold (104 mV for the tail) and 0.913 V at ss_hot. In the kit model the
-NMOS threshold rises as fingers get narrower and the PMOS magnitude rises above
-10 um a finger, so the NMOS fingers are 50 um and the PMOS fingers 10 um.
+pair is therefore at 0.30 um and the PMOS pair at 0.13 um, which gave 1.036 V
+at ss_cold (104 mV for the tail) and 0.913 V at ss_hot with 50 um NMOS
+fingers. In the kit model the NMOS threshold rises as fingers get narrower and
+the PMOS magnitude rises above 10 um a finger. The gate resistance of section
+1.2.5 sets the NMOS fingers at 25 um, and the sweep was run again at that
+width.
+
+==========  ===========  ==========  ==========
+Length      ss_cold      ss_hot      tt
+==========  ===========  ==========  ==========
+0.13 um     1.148 V      1.017 V     0.962 V
+0.20 um     1.084 V      0.970 V     0.927 V
+0.25 um     1.069 V      0.964 V     0.921 V
+0.30 um     1.063 V      0.969 V     0.922 V
+0.35 um     1.064 V      0.978 V     0.928 V
+0.50 um     1.079 V      1.015 V     0.957 V
+==========  ===========  ==========  ==========
+
+With the NMOS pair at 0.30 um in 25 um fingers and the PMOS pair at 0.13 um,
+the sum is 1.052 V at ss_cold (88 mV for the tail), 0.929 V at ss_hot and
+0.874 V at tt. The narrower fingers cost 16 mV of tail headroom.
 
 1.2.2 Pair capacitance and loop gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,6 +190,32 @@ falls, and the supply current of the startup bench settles at 2.49 mA at
 ss_cold (2.77 mA at tt, both including the 0.30 mA of the diode, ipre and
 iref branches).
 
+1.2.5 Gate resistance
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit model and a capacitance-only extraction leave out the distributed
+gate resistance of the pair. It was estimated from the sheet resistance of
+salicided GatPoly, 7 Ohm/sq (SG13G2 Process Specification, sheet resistances,
+and the kit's rsil model, which reads 7.98 Ohm/sq at its worst case). A finger
+of width W and length L contacted at one end has an effective resistance of
+Rsh W / (3 L), and one contacted at both ends Rsh W / (12 L). The gate
+capacitance of one NMOS pair device is 0.61 pF (.ac at 2.6 GHz, ff_cold, gate
+at 0.6 V, drain at 0.35 V, run outside the benches).
+
+=============================  ============  ============  =============
+NMOS device, 200 um / 0.30 um  R at 7 Ohm    RC            share of period
+=============================  ============  ============  =============
+4 x 50 um, one end             97 Ohm        59 ps         15%
+4 x 50 um, both ends           24 Ohm        15 ps         3.8%
+8 x 25 um, both ends           6.1 Ohm       3.7 ps        1.0%
+8 x 25 um, both ends, 7.98     6.9 Ohm       4.2 ps        1.1%
+=============================  ============  ============  =============
+
+The period at 2.6 GHz is 385 ps, so the limit of 2% is 7.7 ps. The NMOS
+fingers are 25 um with both gate ends contacted. The PMOS pair device (28
+fingers of 10 um at 0.13 um, 0.37 pF in the same run) gives 1.8 Ohm at
+7.98 Ohm/sq and 0.7 ps with both ends contacted.
+
 1.3 Results
 -----------
 
@@ -223,6 +276,29 @@ swing       tt, ss_hot      0.37 min
 startup     tt, ss_cold     0.2 min
 ==========  ==============  ===================
 
+1.3.4 Band change
+~~~~~~~~~~~~~~~~~
+
+The band_step bench runs the macro with its loads at vtune = VDD/2, steps
+every band bit at 20 ns with a 100 ps edge, and runs to 90 ns. The post
+script takes the frequency of each group of four cycles and prints the time
+after the step at which it last lies more than 0.1% from its mean over the
+last 15 ns. Each group is stamped at its end, so the figure is late by at most
+four cycles (1.8 ns). Both directions run, band 0 to 7 (up) and 7 to 0
+(down). The own row band_step holds the slower of the two to 20 ns at every
+corner. The figures below are from ``make sim BENCH=band_step CORNER=...`` on
+the schematic.
+
+=================  ===========  =============  ================================
+Corner             up           down           source
+=================  ===========  =============  ================================
+tt, first bank     50.2 ns      18.7 ns        0.5 um / 2 um pull-downs
+tt                 7.6 ns       6.9 ns         strong pull-downs, timed pull-up
+ss_hot             6.9 ns       9.0 ns
+ss_cold            8.9 ns       11.6 ns
+ff_cold            7.3 ns       7.7 ns
+=================  ===========  =============  ================================
+
 1.4 Findings
 ------------
 
@@ -254,21 +330,31 @@ Varactor model above 52 C
    85 C, its capacitance is nan under reverse bias, and every transient with
    vtune above about 0.1 V stops at its first time point. The kit's
    maintainers record the fault as "sg13_hv_svaricap: ngspice transient
-   fails above 52.47 C with positive control bias" and have since raised vj
-   in their model. Fix: none in the project, whose kit is the installed one;
-   the rows that tune the varactor at ss_hot stand in the pending list. The
-   ss_hot figures marked "patched kit copy" were run outside signoff on a
-   copy of the kit models whose diode card carries tlevc = 1. That change
-   moves no figure that runs on both: the vtune = 0 V swing runs agree
-   within 0.3 mV with the kit as installed.
+   fails above 52.47 C with positive control bias". Fix: their fix (vj =
+   0.3357 V) is applied in the kit overlay of ``make kit``, and every
+   simulation runs on it.
+
+Band change
+   Cause: the plates of a switched-off unit sit at VDD, and the first bank
+   discharged them through 0.5 um / 2 um pull-downs, so a switch turned on
+   had no gate drive for tens of nanoseconds (band 0 to 7 settled in 50 ns
+   at tt). Fix: strong pull-downs, which conduct only beside a conducting
+   switch, and a timed PMOS pull-up pair for the other direction; 7.6 ns at
+   tt and 11.6 ns at ss_cold.
+
+Gate resistance
+   Cause: the NMOS pair's 50 um fingers, contacted at one end, carry about
+   100 Ohm of distributed gate resistance a device (15% of the period at
+   2.6 GHz as RC), which neither the kit model nor a capacitance-only
+   extraction sees. Fix: 25 um fingers contacted at both ends, 1.1% of the
+   period at the worst-case sheet resistance.
 
 1.5 Open items
 --------------
 
 The loop gain at rest at ss_hot is 2.3 against the target of 2.5, because the
 tail mirror loses 12% at 0.25 V against its diode. A longer tail device would
-mend it at the cost of gate settling time. The coverage and swing rows cannot
-run at ss_hot with the kit as installed (section 1.4).
+mend it at the cost of gate settling time.
 
 
 2 Prescaler chain

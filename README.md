@@ -83,7 +83,21 @@ The project needs the following tools, installed on the build machine.
 | Icarus Verilog | the counter's boundary testbench |
 | Yosys with read_slang | the counter on sg13g2_stdcell for the power bench |
 | Python 3 with numpy, scipy and pytest | coil synthesis, measurement scripts and tests |
-| IHP SG13G2 PDK under PDK_ROOT | device models and standard cells |
+| IHP SG13G2 PDK under /opt/pdk | device models and standard cells, through the kit overlay below |
+
+The project runs on the installed kit with one update. The kit's
+sg13_hv_svaricap carries a well-to-substrate diode card (dsubw) with
+vj = 0.1 V, whose junction potential crosses zero at 52.5 C, so every
+transient with the varactor well biased stops at its first time point at
+85 C. The kit's maintainers set that card's vj to 0.3357 V, the value of the
+kit's other n-well junctions (IHP Open PDK, "Bring svaricap nwell-psub diode
+vj parameter in size to allow 125degC"). `make kit` builds `build/kit`, which
+links to the installed kit everywhere except the two svaricap model files,
+copied with that one parameter changed by `kit/svaricap_dsubw_vj.patch`, and
+the Makefile points PDK_ROOT at it for every target that simulates. A kit that
+already carries the fix is linked as it is, and one whose card is in neither
+form stops the build. `make sim BENCH=coverage CORNER=ss_hot` runs one bench
+at one corner; `signoff sim` outside make needs `PDK_ROOT=$PWD/build/kit`.
 
 ## 4 Layout of the repository
 
