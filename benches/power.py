@@ -14,7 +14,7 @@ COUNTER_SPICE = os.path.join(ROOT, "build/counter/freq_counter.spice")
 
 ANALOG_START_NS = 60
 ANALOG_STOP_NS = 100
-COUNTER_START_NS = 30
+COUNTER_START_NS = 15
 COUNTER_CYCLES = 16
 
 
@@ -77,11 +77,11 @@ def stop_ns(div4_hz):
 
 def counter_deck(header, netlist, div4_hz):
     stop = stop_ns(div4_hz)
-    # The reference runs at 200 MHz until the gate is open, then at its own
+    # The reference runs at 400 MHz until the gate is open, then at its own
     # 20 MHz, so the counting state is reached in a short run.
     reference = "pwl(0 0 " + " ".join(
-        f"{t - 0.05:.2f}n 0 {t + 0.05:.2f}n {{vdd}} {t + 2.45:.2f}n {{vdd}} {t + 2.55:.2f}n 0"
-        for t in (2.5, 7.5, 12.5, 17.5, 22.5)) + " 52.45n 0 52.55n {vdd} 77.45n {vdd} 77.55n 0)"
+        f"{t - 0.05:.2f}n 0 {t + 0.05:.2f}n {{vdd}} {t + 1.2:.2f}n {{vdd}} {t + 1.3:.2f}n 0"
+        for t in (1.25, 3.75, 6.25, 8.75, 11.25)) + " 36.2n 0 36.3n {vdd} 61.2n {vdd} 61.3n 0)"
     count_pins = " ".join(f"count_{bit}" for bit in range(20))
     return f"""power: counter in its counting state
 {include(header)}{include(netlist)}{include(STDCELL_SPICE)}{include(COUNTER_SPICE)}
@@ -94,8 +94,8 @@ Vclkp   clkp    cm      sin(0 0.2 {div4_hz:.6g})
 Vclkn   clkn    cm      sin(0 -0.2 {div4_hz:.6g})
 Xclock  clkp clkn en clk_div vdd vss cml_to_cmos
 Vref    ref     0       {reference}
-Vrst    rst     0       pwl(0 0 1n 0 1.1n {{vdd}})
-Vten    ten     0       pwl(0 0 9n 0 9.1n {{vdd}})
+Vrst    rst     0       pwl(0 0 0.5n 0 0.6n {{vdd}})
+Vten    ten     0       pwl(0 0 4.5n 0 4.6n {{vdd}})
 Vw0     w0      0       {{vdd}}
 Vw1     w1      0       {{vdd}}
 Xcount  ref rst ten w0 w1 clk_div {count_pins} done vcnt vss freq_counter
