@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT := $(abspath build/kit)
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-L ?= 2.0n
+L ?= 1.87n
 Q ?= 10
 F ?= 2.4G
 
@@ -57,7 +57,7 @@ coil: venv
 # Rebuilds the committed coil model for signoff's comparison.
 coil-check: venv
 	mkdir -p build/coil
-	$(PYTHON) -m coil L=2.0n Q=10 F=2.4G --out build/coil/coil.spice
+	$(PYTHON) -m coil L=1.87n Q=10 F=2.4G --out build/coil/coil.spice
 
 # ----------------------------------------------------------------------------
 # Counter: d_cosim library and standard-cell netlist
@@ -85,6 +85,54 @@ build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl 
 	    $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 # ----------------------------------------------------------------------------
+# Layout: drawn core, sign-off and resimulation on the extracted netlist
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE  ?= /opt/eda/bin/python3
+LAYOUT_JOBS ?= 2
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
+RESIM       := build/layout/resim
+
+.PHONY: layout layout-gds layout-draw layout-resim layout-rules
+
+layout: layout-draw layout-rules
+	signoff run -j $(LAYOUT_JOBS) signoff/vco_core.toml
+	$(MAKE) layout-resim
+
+# Magic reports script errors without an exit status, so each step checks
+# that its output was written.
+layout-gds: kit
+	mkdir -p build/layout
+	rm -f build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/svaricap.py build/layout/svaricap.gds
+	$(MAGIC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/vco_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco_core.gds build/layout/vco_core_layout.png
+
+layout-draw: layout-gds venv
+	rm -f build/layout/vco_core.magic.spice build/layout/svaricap.magic.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	test -s build/layout/vco_core.magic.spice -a -s build/layout/svaricap.magic.spice || \
+	    { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) scripts/core_extract.py build/layout/vco_core.magic.spice \
+	    --cell build/layout/svaricap.magic.spice -o build/layout/vco_core.extracted.spice
+
+# Coverage and swing at tt on the extracted core against the schematic.
+layout-resim: all layout-draw
+	signoff sim -j $(LAYOUT_JOBS) $(CONFIG) coverage swing --corner tt --schematic --out $(RESIM).schematic \
+	    > build/layout/resim.schematic.log
+	signoff sim -j $(LAYOUT_JOBS) $(CONFIG) coverage swing --corner tt --out $(RESIM).extracted \
+	    > build/layout/resim.extracted.log
+	grep -h "^swing" build/layout/resim.schematic.log build/layout/resim.extracted.log
+	$(PYTHON3) layout/band_shift.py $(RESIM).schematic/spec/coverage/tt/run.log \
+	    $(RESIM).extracted/spec/coverage/tt/run.log
+
+layout-rules: layout-gds
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/vco_core.gds vco_core
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -104,17 +152,17 @@ test-rtl:
 # ----------------------------------------------------------------------------
 
 # one bench at one corner while designing
-sim: all
+sim: all layout-draw
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-typ: all
+typ: all layout-draw
 	signoff sim $(CONFIG) coverage --corner tt
 	signoff sim $(CONFIG) swing --corner tt
 	signoff sim $(CONFIG) whole --corner tt
 	signoff sim $(CONFIG) power --corner tt
 
-corners: all
+corners: all layout-draw
 	for bench in coverage swing startup divide_core divide_drive whole power; do \
 	    for corner in $(CORNERS); do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -125,11 +173,20 @@ corners: all
 # Sign-off
 # ----------------------------------------------------------------------------
 
-check: all test
-	status=0; \
+# The configurations run side by side, each into its own log, which is
+# printed whole once every run has ended.
+check: all test layout-draw layout-rules
+	mkdir -p build/check
+	status=0; names=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); names="$$names $$name"; \
+	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; \
+	wait; \
+	for name in $$names; do \
+	    cat build/check/$$name.log; echo; \
+	    [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 

@@ -11,9 +11,4 @@ Xtail  iref en tail ipre VDD VSS      tail_mirror
 Xbank  outp outn b0 b1 b2 VDD VSS     cap_bank
 Xvar   outp outn vtune VSS            varactor_pair
 
-* wire loads, estimated
-Cwirep  outp  VSS  60f
-Cwiren  outn  VSS  60f
-Cwiret  tail  VSS  50f    $ includes the PMOS pair n-well
-
 .ends vco_core
