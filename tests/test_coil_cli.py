@@ -54,8 +54,9 @@ def test_written_model_holds_only_r_l_c(synthesis):
     assert any("tc1=" in line for line in body if line.startswith("Rs"))
 
 
-def test_committed_model_matches_the_generator(synthesis):
-    _, out = synthesis
+def test_committed_model_matches_the_generator(tmp_path):
+    out = tmp_path / "coil.spice"
+    assert run("L=1.87n", "Q=10", "F=2.4G", "--out", str(out)).returncode == 0
 
     def tokens(path):
         return path.read_text().replace("=", " ").split()
