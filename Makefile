@@ -170,6 +170,53 @@ corners: all layout-draw
 	done
 
 # ----------------------------------------------------------------------------
+# Mismatch and crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# signoff runs up to -j simulations of one command side by side, and every
+# ngspice run is one thread, so the commands below run one after another.
+SIM_JOBS         ?= 3
+MC_CONFIG        := benches/mc.toml
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS        := ss_cold ss_cold_highv ff_hot_lowv ss_hot_fastpass \
+                    ss_cold_fastpass ff_cold_slowpass ff_hot_slowpass
+CROSSINGS_WHOLE  := ff_hot_lowv
+
+.PHONY: mc crossings
+
+# A failed command is logged and the next one still runs, so every run is
+# recorded; the target fails at the end.
+mc: all
+	mkdir -p build/mc
+	status=0; \
+	for run in "divide_drive ss_hot,ss_cold 100" \
+	           "divide_band ss_hot 30" \
+	           "startup ss_cold 30" \
+	           "whole tt 10"; do \
+	    set -- $$run; \
+	    command="signoff sim -j $(SIM_JOBS) $(MC_CONFIG) $$1 --corner $$2 --samples $$3"; \
+	    { echo "# $$(date -u '+%Y-%m-%d %H:%M UTC')  $$command"; \
+	      $$command 2>&1; echo "# exit $$?"; } | tee build/mc/$$1.log; \
+	    grep -q '^# exit 0$$' build/mc/$$1.log || status=1; \
+	    cp build/signoff/mc.sim.$$1/spec/values.csv build/mc/$$1.values.csv || status=1; \
+	done; \
+	exit $$status
+
+crossings: all
+	mkdir -p build/crossings
+	status=0; \
+	corners=$$(echo $(CROSSINGS) | tr ' ' ','); \
+	for run in "swing $$corners" "startup $$corners" "band_step $$corners" \
+	           "divide_drive $$corners" "whole $(CROSSINGS_WHOLE)"; do \
+	    set -- $$run; \
+	    command="signoff sim -j $(SIM_JOBS) $(CROSSINGS_CONFIG) $$1 --corner $$2 --samples 0"; \
+	    { echo "# $$(date -u '+%Y-%m-%d %H:%M UTC')  $$command"; \
+	      $$command 2>&1; echo "# exit $$?"; } | tee build/crossings/$$1.log; \
+	    grep -q '^# exit 0$$' build/crossings/$$1.log || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 

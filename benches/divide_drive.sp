@@ -38,7 +38,7 @@ set wr_vecnames
 option method=gear reltol=1e-4
 save v(div4) i(Vm_bias) i(Vm_pre) i(Vm_conv)
 
-* Only the nine div4 periods after 24 ns are kept, once the input common
+* Only the ten div4 periods after 24 ns are kept, once the input common
 * mode has settled from the enable edge. divide_drive.py reads the files.
 compose freqs values 1.5e9 1.85e9 2.2e9 2.55e9 2.9e9
 let settle = 24e-9
@@ -47,7 +47,7 @@ foreach tag 1p50 1p85 2p20 2p55 2p90
   let fval = freqs[k]
   alterparam fin = $&fval
   reset
-  let tstop = settle + 36/fval
+  let tstop = settle + 40/fval
   let tstep = 1/fval/40
   tran $&tstep $&tstop $&settle
   let div4 = v(div4)

@@ -15,10 +15,12 @@ Armtank design notes
 The core is a complementary cross-coupled pair on a tank made of the
 synthesized coil, a 3-bit binary MIM bank and an accumulation-mode varactor
 pair. A PMOS mirror sets the tail current, and a 1:4 NMOS pre-mirror of iref
-feeds its diode. Every figure in this chapter is from the schematic
+feeds its diode. The figures of sections 1.2 to 1.3 are from the schematic
 (sg13_lv devices, sg13_hv_svaricap, cap_cmim) with the estimated wire loads of
-vco_core and the synthesized coil model (1.923 nH, Q 9.98 at 2.4 GHz and 27 C,
-Q 8.23 at 85 C). The sizing runs loaded each tank node with 40 fF standing for
+vco_core (60 fF a tank node, 50 fF on tail) and the first coil model
+(1.923 nH, Q 9.98 at 2.4 GHz and 27 C, Q 8.23 at 85 C). Section 1.6 gives the
+drawn core, whose extraction replaced the estimate and moved the coil to
+1.867 nH. The sizing runs loaded each tank node with 40 fF standing for
 the prescaler input, which section 2.4 measured at 38.5 fF. The coverage,
 swing and startup benches now load the tank with the prescaler chain itself
 and div4 with the counter's clock input; chapter 5 gives their figures.
@@ -52,10 +54,10 @@ tail_mirror    enable switch, gate pull-up         8 um and 1 um / 0.13 um
 cap_bank       unit: two MIM squares, switch       14 um x 14 um, 48 um / 0.13 um
 cap_bank       plate pull-downs, a unit                1 um / 0.13 um
 cap_bank       plate hold pull-ups                 0.5 um / 2 um
-cap_bank       timed pull-up pair, a unit           2 um / 0.13 um, two in series
+cap_bank       timed pull-up pair, a unit           4 um / 0.13 um, two in series
 cap_bank       pull-up timer, a bit                rppd 0.5 um x 60 um, MIM 10 um x 10 um
 varactor_pair  five sg13_hv_svaricap cells         w 9.74 um, l 0.8 um, Nx 10
-vco_core       wire load estimate                  60 fF a tank node, 50 fF on tail
+coil           synthesized spiral, L=1.87n target  1.867 nH, Q 10.18 at 2.4 GHz
 =============  ==================================  ==================================
 
 The bank holds the plates of a switched-off unit at VDD through small PMOS
@@ -287,7 +289,9 @@ last 15 ns. Each group is stamped at its end, so the figure is late by at most
 four cycles (1.8 ns). Both directions run, band 0 to 7 (up) and 7 to 0
 (down). The own row band_step holds the slower of the two to 20 ns at every
 corner. The figures below are from ``make sim BENCH=band_step CORNER=...`` on
-the schematic.
+the schematic with the first timed pull-up pair (2 um a unit). Chapter 7
+gives the crossing that made it 4 um, and chapter 5 the figures of the final
+bank on the drawn core.
 
 =================  ===========  =============  ================================
 Corner             up           down           source
@@ -342,6 +346,13 @@ Band change
    switch, and a timed PMOS pull-up pair for the other direction; 7.6 ns at
    tt and 11.6 ns at ss_cold.
 
+Band change at slow cold with fast passives
+   Cause: with best-case rppd and MIM the pull-up timer is a fifth shorter,
+   and slow cold PMOS left the plates short of VDD when it ended, so band 7
+   to 0 settled in 20.30 ns at ss, 1.14 V, -40 C (make crossings). Fix: the
+   timed pull-up pair doubled to 4 um a unit, 3.68 ns there; the case is a
+   corner of the sign-off configuration.
+
 Gate resistance
    Cause: the NMOS pair's 50 um fingers, contacted at one end, carry about
    100 Ohm of distributed gate resistance a device (15% of the period at
@@ -355,6 +366,273 @@ Gate resistance
 The loop gain at rest at ss_hot is 2.3 against the target of 2.5, because the
 tail mirror loses 12% at 0.25 V against its diode. A longer tail device would
 mend it at the cost of gate settling time.
+
+
+1.6 Layout
+----------
+
+1.6.1 Floorplan
+~~~~~~~~~~~~~~~
+
+The core is drawn in Magic from the kit's device generators, placed and wired
+by hand in layout/vco_core.tcl, with no router. The varactor cells are the
+kit's KLayout SVaricap cells, read into Magic unchanged, because Magic's own
+SVaricap generator fails the kit's DRC deck. The core measures 160 um by
+242.5 um (38,800 um2), and its vertical axis is x = 0. The blocks are stacked
+along the axis as given below, from the top edge down.
+
+==========================  ================  ==========================================
+Block                       y (um)            Content
+==========================  ================  ==========================================
+coil pads                   124 to 140        outp left, outn right, TopMetal2 16 um square
+varactor row                101 to 123        five SVaricap cells, gates on the tank
+NMOS pair                   63 to 93          ABBA ABBA, substrate ring on VSS
+PMOS pair                   36 to 54          7 x ABBA, n-well and ring on tail
+tail mirror, PMOS row       13 to 31          diode, tail, ipre branch, enable pull-up
+tail mirror, NMOS row       2 to 10           iref diode, 1:4 pre-mirror, enable switch
+cap bank, bit 2             -30 to 2          4 units a side, 2 x 2
+cap bank, bit 1             -46 to -31        2 units a side
+cap bank, bit 0             -62 to -47        1 unit a side
+bank timers                 -101 to -65       inverter, rppd and MIM for each bit
+==========================  ================  ==========================================
+
+The ports are labelled on metal in the top cell, as listed below.
+
+======  ===========  ====================================
+Port    Layer        Place
+======  ===========  ====================================
+outp    TopMetal2    top edge, left pad
+outn    TopMetal2    top edge, right pad
+vtune   Metal2       left edge, above the varactor row
+iref    Metal3       left edge, NMOS mirror row
+ipre    Metal3       left edge, PMOS mirror row
+en      Metal3       right edge, PMOS mirror row
+b0..b2  Metal4       bottom edge
+VDD     Metal4       bottom edge
+VSS     Metal4       bottom edge
+======  ===========  ====================================
+
+VDD and VSS run up the bank on 1.5 um Metal4 lines at x = +26.5 um and
+-26.5 um. The NMOS pair reaches VSS on two 2 um Metal5 lines down to the
+mirror row. Every N+ area outside a well lies within 17.4 um of a substrate
+tie (rule LU.b, 20 um).
+
+1.6.2 Matching
+~~~~~~~~~~~~~~
+
+The PMOS mirror devices (diode 40 um, tail 500 um, ipre branch 10 um, all
+0.3 um long, 10 um fingers) share one row of 31 units at a 2.4 um pitch, in
+the order X T6 D T6 t I t T6 D T6 X (X dummy, T tail, D diode, t a single
+tail finger, I the ipre finger). Every finger has its mirror image about the
+axis and the ipre finger sits on it, so the three devices have a common
+centroid. The iref diode and the pre-mirror (2 um fingers, 1 um long) form
+the row X B B A B B X about the axis. The dummies of both rows have all four
+terminals on one rail.
+
+The bank is drawn one row a bit. The switch of each bit is on the axis and is
+split into two mirrored halves whose columns alternate between the plates,
+so bp and bn get equal junction areas. The outp plates are on the left and
+the outn plates on the right, and every pull-down, hold pull-up and timed
+pull-up pair has its mirror image. The n-well of the pull-ups is tied on the
+axis.
+
+1.6.3 Tank wiring
+~~~~~~~~~~~~~~~~~
+
+The pair drains reach TopMetal1 collector bars at x = +-42 um through Metal3
+straps and Metal4 gate buses, with a via stack only where a strap or bus
+lands. TopMetal1 straps join the collectors and the bank's top plates to
+TopMetal2 spines 8 um wide on the outer edges, which end in the coil pads.
+The bottom plates of a bit are joined on Metal5 and reach the switch on
+Metal3.
+
+The first complete layout loaded each tank node with 428 fF of wiring
+capacitance in Magic's extraction, where the schematic had estimated 60 fF.
+Most of it was the sidewall coupling between the full-height Metal1 and
+Metal2 source and drain columns at minimum spacing. The layout was changed
+as follows to reduce it.
+
+- The columns of both pairs and of the bank switches carry no Metal2. They
+  reach the Metal3 straps through via stacks.
+- The switches are contacted over half of their 3 um fingers. Their columns
+  alternate between the two plates of a unit, and in the off state the
+  coupling between the plates adds to the tank.
+- The outp and outn gate buses of each pair are 2 um apart.
+- The spines are TopMetal2 alone and 8 um wide, and the collectors carry only
+  TopMetal1 between their via stacks.
+
+The table gives coverage_high after each step (`signoff sim` of the coverage
+bench on the extracted core, at tt and at the fast corner with high MIM).
+
+==========================================  ============  ================
+Layout                                      tt            ff_cold_highcap
+==========================================  ============  ================
+Metal2 on the columns                       2.6434 GHz    not run
+columns on Metal1, gate buses 2 um apart    2.6959 GHz    2.5918 GHz
+TopMetal2 spines, TopMetal1 collectors      not run       2.5985 GHz
+switch contacted over half its fingers      2.7162 GHz    2.6110 GHz
+==========================================  ============  ================
+
+1.6.4 Extraction
+~~~~~~~~~~~~~~~~
+
+Magic extracts capacitance only, and cannot extract sg13_hv_svaricap.
+scripts/core_extract.py writes the netlist that the drawn core is simulated
+with (build/layout/vco_core.extracted.spice). It keeps Magic's devices and
+wiring capacitance, drops the small PMOS devices that Magic reads in each
+varactor cell, and puts the schematic's five varactors back on the core's
+nets. Three corrections are made, each for a stated reason.
+
+Varactor cells
+   Magic finds the following capacitance inside one varactor cell extracted
+   alone: 9.98 fF between the gates, 9.73 fF and 9.64 fF from each gate to
+   the well, and 1.8 fF from each gate to the substrate pickups. The
+   gate-to-gate part is the interleaved Metal1 of the gate fingers (it
+   vanishes with Metal1 removed), and the gate-to-well part is the gate poly
+   and its Metal1 over the well (7.88 fF without Metal1). The kit's model
+   holds both. It couples the gates through ck_g12, 15.7 fF a cell at w
+   9.74 um and Nx 10 with 41 Ohm in series, and its MOSVAR part carries the
+   gate fringe to the well (cfrl, cfrw). The kit's LVS deck takes the n-well
+   of the cell, grown by 1 um, as one device. The cell's own capacitance is
+   therefore taken off the core's once a varactor, 165.1 fF in all. Kept, it
+   moves coverage_high at ff_cold_highcap from 2.6110 GHz to 2.5640 GHz,
+   under the 2.60 GHz limit.
+
+Junction areas
+   Magic splits every finger into a device of its own, puts the diffusion of
+   a net on one of them and writes as=0 on the others. The kit's MOS
+   subcircuit replaces as=0 by its own default, so the areas count twice, and
+   Magic also counted the varactor cells' active area (220 um2) as drain
+   area of outp. The fingers are merged back into one device a set of nets
+   with ng set, and the kit computes the junction areas from w and ng as in
+   the schematic. The tank drains are shared columns in the layout, as the
+   formula assumes.
+
+Resistor bodies
+   Magic gives the body of each rppd a node of its own, connected only
+   through capacitors. The rppd model holds the body's capacitance to the
+   substrate, so the 29.8 fF on those nodes is dropped.
+
+The wiring capacitance of the two tank nodes is given below (Magic's netlist
+of the core, and the extracted netlist after the corrections).
+
+=========================  ==============  ==============
+Capacitance of outp        Magic           extracted
+=========================  ==============  ==============
+to VSS                     105.8 fF        96.8 fF
+to tail                    68.8 fF         68.8 fF
+to outn                    85.2 fF         35.3 fF
+to vtune                   54.6 fF         5.9 fF
+to the bank plates         11.0 fF         11.0 fF
+total                      326.2 fF        218.6 fF
+total of outn              322.4 fF        215.1 fF
+core, all nets             1094.0 fF       899.1 fF
+=========================  ==============  ==============
+
+In the off state the plates of a unit couple through the switch columns by
+18.8 fF (bit 2), 9.5 fF (bit 1) and 4.9 fF (bit 0).
+
+1.6.5 Results
+~~~~~~~~~~~~~
+
+Sign-off of the drawn core (`signoff run signoff/vco_core.toml`) gives zero
+DRC errors, an LVS match of 69 devices and 11 ports, and the own row
+core_amplitude on the extracted netlist given below.
+
+=========  =================  ====================
+Corner     extracted          schematic, estimate
+=========  =================  ====================
+tt         665.1 mV           670.7 mV
+ss_hot     558.6 mV           562.5 mV
+ff_cold    786.7 mV           798.5 mV
+=========  =================  ====================
+
+`make layout-resim` runs the coverage and swing benches at tt on the
+armtank configuration with the extracted core and with the schematic (no
+wire loads). The extracted core covers 2.1167 GHz to 2.7162 GHz against
+2.1612 GHz to 2.8400 GHz, with 665.1 mV of swing against 673.0 mV. The shift
+of each band end is given below (layout/band_shift.py).
+
+======  ============  ============
+Band    vtune 0 V     vtune VDD
+======  ============  ============
+0       -3.69%        -4.36%
+1       -3.38%        -3.97%
+2       -3.13%        -3.66%
+3       -2.85%        -3.32%
+4       -2.69%        -3.11%
+5       -2.46%        -2.84%
+6       -2.26%        -2.60%
+7       -2.06%        -2.36%
+======  ============  ============
+
+1.6.6 Design failures met
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tank wiring capacitance
+   Cause: full-height Metal1 and Metal2 columns at minimum spacing in the
+   pairs and switches, and wide TopMetal1 and TopMetal2 spines, put 428 fF
+   on each tank node, and band 0 at tt fell 6.9% under the schematic. Fix:
+   the changes of section 1.6.3, which leave 218.6 fF and a fall of 4.4%.
+
+Junction areas of the extraction
+   Cause: Magic's per-net diffusion on one finger with as=0 on the others,
+   which the kit's subcircuit replaces by a default. Fix: fingers merged in
+   core_extract.py, areas from the kit's formula.
+
+Varactor capacitance counted twice
+   Cause: Magic extracts the inside of the varactor cell, which the kit's
+   model already holds. Fix: the standalone cell's capacitance is taken off
+   once a varactor.
+
+rppd without EXTBlock
+   Cause: Magic's rppd generator writes no EXTBlock (111/0). Fix:
+   layout/extblock.py adds it over the resistor poly with 0.18 um of
+   enclosure (SG13G2 Layout Rules, section Rppd).
+
+Generator cells against the DRC deck
+   Cause: the kit's NMOS of 2 um fingers at 1 um with joined gate contacts
+   brings the gate strip within 0.15 um of the outer columns' Metal2, and the
+   0.5 um NMOS at 0.13 um brings the column Metal2 within 0.12 um of the gate
+   contact (M2.b). Fix: separate gate contacts joined on Metal3 for the
+   first, no Metal2 on the columns of the second. Gate stubs are placed on
+   the fingers, where the gate strip carries its Metal2 tabs.
+
+Dummies in LVS
+   Cause: dummies with their gate on the mirror's gate net were reported as
+   extra devices, since only devices with all terminals on one net are
+   dropped. Fix: the dummies' gates are tied to their rail.
+
+Silent script errors
+   Cause: Magic reports a Tcl error without an exit status. Fix: the layout
+   targets delete their outputs first and check that they were written.
+
+1.6.7 Tank centre after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn tank carries 218.6 fF a node against the 60 fF of the estimate,
+and the coverage bench on the extracted core with the 1.923 nH coil gave the
+spans below (`signoff sim` of the coverage bench).
+
+=================  ====================  ====================
+Corner             extracted             schematic, estimate
+=================  ====================  ====================
+tt                 2.1167 to 2.7162 GHz  2.1387 to 2.7962 GHz
+ff_cold            2.0829 to 2.6120 GHz  2.1008 to 2.6865 GHz
+ff_cold_highcap    2.0239 to 2.6110 GHz  2.0402 to 2.6860 GHz
+ss_hot_lowcap      2.1966 to 2.7973 GHz  2.2247 to 2.8852 GHz
+=================  ====================  ====================
+
+coverage_high kept only 0.4% of margin at the fast corners, while
+coverage_low kept 3.7% at ss_hot_lowcap. The range was centred again by
+lowering the coil target from 2.0 nH to 1.87 nH (``make coil L=1.87n Q=10
+F=2.4G``, 1.867 nH and Q 10.18 at 2.4 GHz, 230.95 um outer diameter), which
+raises every band by about 1.5%. On the extracted core, `make sim
+BENCH=coverage` then read 2.6491 GHz at ff_cold_highcap (1.9% above 2.60 GHz)
+and 2.2289 GHz at ss_hot_lowcap (2.2% below 2.28 GHz). The two margins add to
+4.1%, so no coil can give both ends 2%. The coil synthesis offers 1.849 nH
+and 1.867 nH near the centre, and 1.867 nH gives the larger of the two least
+margins.
 
 
 2 Prescaler chain
@@ -427,7 +705,7 @@ standard-cell library with the one cell the deck uses.
 The figures below are from the schematic, with the divide_drive testbench: a
 200 mV peak differential drive at a 0.55 V common mode through 100 Ohm on each
 side, ipre from a 50 uA source, en raised with an 80 ps edge, and div4 into
-div4_load. The deck keeps nine div4 periods after 24 ns for each input
+div4_load. The deck keeps ten div4 periods after 24 ns for each input
 frequency, and benches/divide_drive.py averages the div4 frequency over them.
 A frequency fails when fewer than eight whole periods are seen, when the
 average is more than 0.2% from the input frequency over four, or when div4
@@ -533,7 +811,11 @@ synthesis is run as follows (the ``make coil`` target calls the same line).
 
 .. code-block:: sh
 
-   build/venv/bin/python -m coil L=2.0n Q=10 F=2.4G --out spice/coil.spice
+   build/venv/bin/python -m coil L=1.87n Q=10 F=2.4G --out spice/coil.spice
+
+The target was 2.0 nH until the drawn core's wiring capacitance was known
+(section 1.6.7). The figures below that name the 1.923 nH coil are from the
+run ``L=2.0n Q=10 F=2.4G``, which the tests still make.
 
 The file header names the command without its output path, written as
 ``--out FILE``, so that a copy rebuilt elsewhere is identical to the committed
@@ -547,32 +829,32 @@ n       tank node (underpass end)
 VSS     substrate, reached through the substrate branch
 ======  ==============================================
 
-The run above met the target in 7 generations of 40 (320 evaluations, seed
+The run above met the target in 8 generations of 40 (360 evaluations, seed
 20240) in under a second. The table gives the geometry it chose and the model's
-figures at 2.4 GHz and 27 C.
+figures at 2.4 GHz and 27 C, beside those of the 2.0 nH target.
 
-===============================  ==========
-Figure                           Value
-===============================  ==========
-outer diameter (across flats)    324.76 um
-inner diameter                   267.30 um
-turns                            1.750
-width                            14.27 um
-spacing                          5.00 um
-L, n grounded                    1.923 nH
-Q, n grounded                    9.98
-Q, n grounded, 85 C              8.23
-Q from p to n, VSS floating      10.20
-self-resonance, n grounded       27.6 GHz
-Ls                               1.908 nH
-Rs                               2.749 Ohm
-Cp                               7.36 fF
-Cox, each side                   41.3 fF
-Rsub, each side                  3975 Ohm
-Csub, each side                  13.3 fF
-===============================  ==========
+===============================  ==========  ==========
+Figure                           L=1.87n     L=2.0n
+===============================  ==========  ==========
+outer diameter (across flats)    230.95 um   324.76 um
+inner diameter                   114.39 um   267.30 um
+turns                            2.875       1.750
+width                            15.02 um    14.27 um
+spacing                          8.06 um     5.00 um
+L, n grounded                    1.867 nH    1.923 nH
+Q, n grounded                    10.18       9.98
+Q, n grounded, 85 C              8.40        8.23
+Q from p to n, VSS floating      10.42       10.20
+self-resonance, n grounded       27.6 GHz    27.6 GHz
+Ls                               1.853 nH    1.908 nH
+Rs                               2.611 Ohm   2.749 Ohm
+Cp                               7.36 fF     7.36 fF
+Cox, each side                   43.8 fF     41.3 fF
+Rsub, each side                  3801 Ohm    3975 Ohm
+Csub, each side                  13.9 fF     13.3 fF
+===============================  ==========  ==========
 
-Note that L lies 3.8% under the 2.0 nH target, because the search stops at
+Note that L lay 3.8% under the 2.0 nH target, because the search stops at
 the first generation whose best geometry is inside the 4% tolerance. The tank
 capacitance must be set from the L in ``spice/coil.spice``, not from 2.0 nH.
 
@@ -711,9 +993,9 @@ ranking of trials in both orders, the metal stack file (missing and four
 garbled cases), an infeasible target (Q=40), and that ``spice/coil.spice``
 matches a fresh run.
 
-The model was also simulated in ngspice through signoff with a scratch
-testbench that drives p with an AC current and grounds n and VSS. Its figures
-agree with the synthesis to four digits.
+The 1.923 nH model was also simulated in ngspice through signoff with a
+scratch testbench that drives p with an AC current and grounds n and VSS. Its
+figures agree with the synthesis to four digits.
 
 ========  ======  ========  ========
 Corner    Temp    L         Q
@@ -944,3 +1226,139 @@ Cells of a command bench
    Cause: the power bench named one cell, so its netlist held only
    cml_to_cmos and the macro did not elaborate. Fix: the bench lists every
    leaf block in cell.
+
+
+7 Mismatch and crossings
+========================
+
+The runs of this chapter were made on the schematic before the core was
+drawn, with the 60 fF wire-load estimate, the 1.923 nH coil and the first
+timed pull-up pair of the bank (2 um a unit), except where a later run is
+named.
+
+7.1 Mismatch runs
+-----------------
+
+The rows whose blocks depend on matching are run on the schematic with
+signoff's fixed-seed mismatch sampling by `make mc`, which is not part of CI.
+Sample n of a run draws its mismatch with seed n, so the same samples come
+back on every run. benches/mc.toml includes the sign-off configuration and
+adds the divide_band testbench and three sampled rows that hold the
+specification's limits. divide_band is the divide_core testbench cut to one
+run, band 0 at vtune = VDD (the highest tank frequency) or band 7 at 0 V (the
+lowest frequency and swing), chosen by the parameter band. signoff runs at
+most three simulations at a time (-j 3).
+
+The results of the run of 2026-12-25 are given below. Each line was made by
+`signoff sim -j 3 benches/mc.toml BENCH --corner C --samples N` as listed in
+the last column, and the statistics are over the N samples.
+
+=============================  ========  =======  ======  ======  =======  ========  ======================================
+Row (figure)                   Corner    Samples  Worst   Mean    Sigma    Failures  Command (BENCH, C, N)
+=============================  ========  =======  ======  ======  =======  ========  ======================================
+divide_drive (failures)        ss_hot    100      1       0.09    0.288    9         divide_drive, ss_hot,ss_cold, 100
+divide_drive (failures)        ss_cold   100      0       0       0        0         divide_drive, ss_hot,ss_cold, 100
+divide_core, band 0, VDD       ss_hot    30       0       0       0        0         divide_band, ss_hot, 30
+divide_core, band 7, 0 V       ss_hot    30       0       0       0        0         divide_band, ss_hot, 30
+startup (time_ns)              ss_cold   30       10.18   9.685   0.261    0         startup, ss_cold, 30
+count (count_error)            tt        10       0.673   0.228   0.217    0         whole, tt, 10
+=============================  ========  =======  ======  ======  =======  ========  ======================================
+
+The analog figures beside the counts show that mismatch acts. The slowest div4
+edge of divide_drive spread from 0.0530 ns to 0.0577 ns at ss_hot (sigma
+0.0008 ns). divide_band read a ratio of 3.9994 to 4.0000 with the tank at
+2.8965 to 2.9132 GHz in band 0, and 3.9997 to 3.9999 at 2.156 to 2.162 GHz in
+band 7. Start-up to 90% of the final swing took 9.17 to 10.18 ns against
+9.66 ns without mismatch.
+
+The nine divide_drive failures at ss_hot are all at the 2.9 GHz input, and
+none is a misdivision. In each of them div4 runs at exactly 725.0 MHz
+(seven whole periods of 1.379 ns) at full swing, but only eight rising edges
+fall inside the stored window. The deck keeps 36 input cycles after 24 ns,
+which is exactly nine div4 periods, while divide_drive.py asks for eight whole
+periods (nine rising edges). Whether the ninth edge is inside depends on the
+phase of div4 at 24 ns, which mismatch moves. Measured with seven periods, the
+same 1,000 tables (200 samples, five frequencies) give no failure and a worst
+frequency error of 0.004% against the 0.2% tolerance. The deck now keeps ten
+periods (40 input cycles). The run with ten periods is given in the table
+below.
+
+Note that band 0 at vtune = VDD runs the tank up to 2.913 GHz at ss_hot under
+mismatch, above the 2.9 GHz top of the divide_drive sweep. The divide_core
+row covers that point with the tank's own swing.
+
+7.2 Crossings
+-------------
+
+Each block's shortest testbench is run once by `make crossings`, without
+mismatch, at corners that lie between the locked ones. The corners are
+defined in benches/crossings.toml, which includes the sign-off configuration
+and is outside signoff/, so that CI does not run it. ss_cold (1.14 V) is a
+locked corner and is run again because the swing row is judged only at
+ss_hot in CI.
+
+The crossing corners are listed below.
+
+==================  =======  ======  =======  ===================  ====================================
+Corner              Process  Supply  Temp     res, cap, hbt        Case
+==================  =======  ======  =======  ===================  ====================================
+ss_cold             ss       1.14 V  -40 C    wcs                  slow and cold, low supply (locked)
+ss_cold_highv       ss       1.26 V  -40 C    wcs                  slow and cold, high supply
+ff_hot_lowv         ff       1.14 V  85 C     bcs                  fast and hot, low supply
+ss_hot_fastpass     ss       1.14 V  85 C     bcs                  passives against transistors
+ss_cold_fastpass    ss       1.14 V  -40 C    bcs                  passives against transistors
+ff_cold_slowpass    ff       1.26 V  -40 C    wcs                  passives against transistors
+ff_hot_slowpass     ff       1.14 V  85 C     wcs                  passives against transistors
+==================  =======  ======  =======  ===================  ====================================
+
+The results of the run of 2026-12-25 are given below. Each column was made by
+`signoff sim -j 3 benches/crossings.toml BENCH --corner CORNERS --samples 0`
+with BENCH swing, startup, band_step and divide_drive. The limits are 400 mV
+for amplitude_mv, 50 ns for time_ns, 20 ns for settle_ns and no failure for
+divide_drive.
+
+==================  ============  =======  =======  ======================  ==========  =========
+Corner              amplitude_mv  time_ns  tail_ns  settle_ns (up, down)    failures    edge_ns
+==================  ============  =======  =======  ======================  ==========  =========
+ss_cold             772.4         9.66     7.54     11.57 (8.87, 11.57)     0           0.0511
+ss_cold_highv       814.1         8.75     6.14     14.99 (8.97, 14.99)     0           0.0417
+ff_hot_lowv         558.3         9.09     4.47     6.54 (6.54, 5.01)       0           0.0400
+ss_hot_fastpass     604.0         11.11    5.84     6.65 (6.65, 6.16)       0           0.0557
+ss_cold_fastpass    809.1         8.85     7.02     20.30 (8.61, 20.30)     0           0.0509
+ff_cold_slowpass    767.4         8.00     4.63     12.12 (7.96, 12.12)     0           0.0331
+ff_hot_slowpass     526.4         9.92     4.51     10.11 (7.21, 10.11)     0           0.0399
+==================  ============  =======  =======  ======================  ==========  =========
+
+The whole circuit was run at ff_hot_lowv by `signoff sim -j 3
+benches/crossings.toml whole --corner ff_hot_lowv --samples 0`. It read
+2.4545 GHz at the centre code, a count of 122 against 122.72 expected and a
+count error of 0.72 (limit 2).
+
+The bank misses its own band_step row at ss_cold_fastpass, where the step
+from band 7 to band 0 settles to 0.1% in 20.30 ns against 20 ns. Every other
+block meets its rows at every crossing. The band 7 to 0 step is slowest with
+slow cold transistors, and more so with best-case passives (11.57 ns at
+ss_cold, 20.30 ns at ss_cold_fastpass). The tank frequency after the step
+stays within 0.10% to 0.12% below its final value from 26 ns to about 45 ns,
+and then creeps up over tens of nanoseconds. The plates of the switched-off
+units are therefore left short of VDD when the timed pull-up ends, and the
+weak hold pull-ups finish the charge. The timed pull-up lasts one rppd and
+cap_cmim time constant (about 5 ns at typical). The best-case passives (rppd
+sheet resistance 234 Ohm against 260 Ohm, MIM 10% low) make that window 0.81
+of typical, and a third shorter than at ss_cold with worst-case passives. The
+bench saves only the tank voltage, so the plate voltage itself was not seen.
+
+The timed pull-up pair was therefore doubled (4 um a unit, in two fingers),
+so that the plates reach VDD within the shortest window. On the drawn core
+with the 1.867 nH coil, ``signoff sim -j 3 benches/crossings.toml band_step
+--corner ss_cold_fastpass,ss_cold_highv,ss_cold --samples 0`` then read the
+figures below. ss_cold_fastpass is kept as a corner of the sign-off
+configuration, so every row without corners of its own runs there in CI.
+
+==================  ======================
+Corner              settle_ns (up, down)
+==================  ======================
+ss_cold             8.97 (8.97, 7.27)
+ss_cold_highv       10.31 (9.06, 10.31)
+ss_cold_fastpass    8.26 (8.26, 3.68)
+==================  ======================

@@ -551,10 +551,11 @@ proc bank_bit {bit yb} {
     set x_switch [expr {0.3 + $w_half}]
     set x_tie  [expr {$x_switch + 1.3}]
     set w_small [expr {0.51 * $n + 0.3}]
+    set w_pair [expr {0.51 * 2 * $n + 0.3}]
     set x_down [expr {$x_tie + 1.3 + $w_small / 2.0}]
-    set x_gate [expr {1.5 + $w_small / 2.0}]
-    set x_fast [expr {$x_gate + $w_small + 0.8}]
-    set x_hold [expr {$x_fast + $w_small / 2.0 + 2.14}]
+    set x_gate [expr {1.5 + $w_pair / 2.0}]
+    set x_fast [expr {$x_gate + $w_pair + 0.8}]
+    set x_hold [expr {$x_fast + $w_pair / 2.0 + 2.14}]
 
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "p" : "n"}]
@@ -592,17 +593,17 @@ proc bank_bit {bit yb} {
 
         # timed pull-up pair and hold pull-up, gates on the bottom
         set name gp$bit$s
-        device $name sg13_lv_pmos [expr {$side * $x_gate}] $y_pmos w 2 l 0.13 nf $n \
+        device $name sg13_lv_pmos [expr {$side * $x_gate}] $y_pmos w 2 l 0.13 nf [expr {2 * $n}] \
             topc 0 botc 1 guard 0 conn_gates 1
-        for {set k 0} {$k <= $n} {incr k} {
+        for {set k 0} {$k <= 2 * $n} {incr k} {
             drop $name $k [expr {[inner $name $k $side] % 2 == 0 ? $t_plate : $t_timed}]
         }
         gate_drop $name $t_d
 
         set name fp$bit$s
-        device $name sg13_lv_pmos [expr {$side * $x_fast}] $y_pmos w 2 l 0.13 nf $n \
+        device $name sg13_lv_pmos [expr {$side * $x_fast}] $y_pmos w 2 l 0.13 nf [expr {2 * $n}] \
             topc 0 botc 1 guard 0 conn_gates 1
-        for {set k 0} {$k <= $n} {incr k} {
+        for {set k 0} {$k <= 2 * $n} {incr k} {
             drop $name $k [expr {[inner $name $k $side] % 2 == 0 ? $t_timed : $t_vdd}]
         }
         gate_drop $name $t_b
@@ -617,7 +618,7 @@ proc bank_bit {bit yb} {
         # plate tracks and timed-pair track of this side
         track $own [expr {$side * 30.3}] [expr {-$side * $x_switch}]
         track $t_plate [expr {$side * 30.3}] [expr {$side * 0.9}]
-        track $t_timed [expr {$side * ($x_gate - $w_small / 2.0)}] [expr {$side * ($x_fast + $w_small / 2.0)}]
+        track $t_timed [expr {$side * ($x_gate - $w_pair / 2.0)}] [expr {$side * ($x_fast + $w_pair / 2.0)}]
 
         # plates: two or four units in a square, bottom plates joined on Metal5
         set columns [expr {min($n, 2)}]

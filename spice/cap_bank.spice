@@ -22,10 +22,10 @@ Xdp0   bp0 b0 VSS VSS  sg13_lv_nmos  w=1u l=0.13u ng=1      $ 0.3 pF plate from 
 Xdn0   bn0 b0 VSS VSS  sg13_lv_nmos  w=1u l=0.13u ng=1
 Xup0   bp0 b0 VDD VDD  sg13_lv_pmos  w=0.5u l=2u            $ about 60 kOhm, Q of the off unit above 50
 Xun0   bn0 b0 VDD VDD  sg13_lv_pmos  w=0.5u l=2u
-Xfp0   fp0 b0 VDD VDD  sg13_lv_pmos  w=2u l=0.13u ng=1      $ plate to VDD in about 1 ns
-Xgp0   bp0 d0 fp0 VDD  sg13_lv_pmos  w=2u l=0.13u ng=1
-Xfn0   fn0 b0 VDD VDD  sg13_lv_pmos  w=2u l=0.13u ng=1
-Xgn0   bn0 d0 fn0 VDD  sg13_lv_pmos  w=2u l=0.13u ng=1
+Xfp0   fp0 b0 VDD VDD  sg13_lv_pmos  w=4u l=0.13u ng=2      $ plate to VDD within the timer at ss_cold with fast passives
+Xgp0   bp0 d0 fp0 VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
+Xfn0   fn0 b0 VDD VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
+Xgn0   bn0 d0 fn0 VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
 Xip0   i0  b0 VDD VDD  sg13_lv_pmos  w=1u l=0.13u ng=1
 Xin0   i0  b0 VSS VSS  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 Xrd0   i0  d0 VSS      rppd          w=0.5u l=60u           $ 31 kOhm into 0.16 pF, about 5 ns
@@ -41,10 +41,10 @@ Xdp1   bp1 b1 VSS VSS  sg13_lv_nmos  w=2u l=0.13u ng=2
 Xdn1   bn1 b1 VSS VSS  sg13_lv_nmos  w=2u l=0.13u ng=2
 Xup1   bp1 b1 VDD VDD  sg13_lv_pmos  w=0.5u l=2u
 Xun1   bn1 b1 VDD VDD  sg13_lv_pmos  w=0.5u l=2u
-Xfp1   fp1 b1 VDD VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
-Xgp1   bp1 d1 fp1 VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
-Xfn1   fn1 b1 VDD VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
-Xgn1   bn1 d1 fn1 VDD  sg13_lv_pmos  w=4u l=0.13u ng=2
+Xfp1   fp1 b1 VDD VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
+Xgp1   bp1 d1 fp1 VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
+Xfn1   fn1 b1 VDD VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
+Xgn1   bn1 d1 fn1 VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
 Xip1   i1  b1 VDD VDD  sg13_lv_pmos  w=1u l=0.13u ng=1
 Xin1   i1  b1 VSS VSS  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 Xrd1   i1  d1 VSS      rppd          w=0.5u l=60u
@@ -64,10 +64,10 @@ Xdp2   bp2 b2 VSS VSS  sg13_lv_nmos  w=4u l=0.13u ng=4
 Xdn2   bn2 b2 VSS VSS  sg13_lv_nmos  w=4u l=0.13u ng=4
 Xup2   bp2 b2 VDD VDD  sg13_lv_pmos  w=0.5u l=2u
 Xun2   bn2 b2 VDD VDD  sg13_lv_pmos  w=0.5u l=2u
-Xfp2   fp2 b2 VDD VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
-Xgp2   bp2 d2 fp2 VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
-Xfn2   fn2 b2 VDD VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
-Xgn2   bn2 d2 fn2 VDD  sg13_lv_pmos  w=8u l=0.13u ng=4
+Xfp2   fp2 b2 VDD VDD  sg13_lv_pmos  w=16u l=0.13u ng=8
+Xgp2   bp2 d2 fp2 VDD  sg13_lv_pmos  w=16u l=0.13u ng=8
+Xfn2   fn2 b2 VDD VDD  sg13_lv_pmos  w=16u l=0.13u ng=8
+Xgn2   bn2 d2 fn2 VDD  sg13_lv_pmos  w=16u l=0.13u ng=8
 Xip2   i2  b2 VDD VDD  sg13_lv_pmos  w=1u l=0.13u ng=1
 Xin2   i2  b2 VSS VSS  sg13_lv_nmos  w=0.5u l=0.13u ng=1
 Xrd2   i2  d2 VSS      rppd          w=0.5u l=60u
