@@ -607,7 +607,37 @@ Silent script errors
    Cause: Magic reports a Tcl error without an exit status. Fix: the layout
    targets delete their outputs first and check that they were written.
 
-1.6.7 Tank centre after extraction
+1.6.7 Own rule measurement
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two rules of the SG13G2 Layout Rules are also measured on the core's GDS by
+scripts/layout_rules.py (``make layout-rules``, part of ``make check``), which
+takes its layer numbers from the kit's layer map. For LU.b (section 7.2), N+
+is Activ not covered by pSD or nSD:block, and a substrate tie is Activ under
+pSD, both outside NWell and PWell:block. The ties are grown by a 128-sided
+circle, and the worst distance from any point of N+ to a tie is found by
+bisection to 1 nm. For the wide-line spacing, the wide parts of a metal are
+found by shrinking it by half the width limit and growing it back, and the
+space from a wide part to any metal of the same layer is measured over
+parallel runs longer than the run limit. Any violation makes the script fail.
+
+The checks, their limits and the figures of the final core are given below.
+
+=========================  ==================  ==========  =========  ========  ==========
+Rule                       Layers              Wider than  Run above  Limit     Core
+=========================  ==================  ==========  =========  ========  ==========
+LU.b                       Activ, pSD, NWell   \-          \-         20 um     17.42 um
+M1 wide space              Metal1              0.30 um     1 um       0.22 um   0.32 um
+Mn wide space              Metal2 to Metal5    0.39 um     1 um       0.24 um   0.30 um
+Mn very wide space         Metal1 to Metal5    10 um       10 um      0.60 um   1.00 um
+TM2 wide space             TopMetal2           5 um        50 um      5 um      none
+=========================  ==================  ==========  =========  ========  ==========
+
+The Metal2 figure is the least of Metal2 to Metal5 (Metal2 has no space
+within 2.4 um of a wide line), and no TopMetal2 line of the core runs beside
+another within 50 um.
+
+1.6.8 Tank centre after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drawn tank carries 218.6 fF a node against the 60 fF of the estimate,
@@ -814,7 +844,7 @@ synthesis is run as follows (the ``make coil`` target calls the same line).
    build/venv/bin/python -m coil L=1.87n Q=10 F=2.4G --out spice/coil.spice
 
 The target was 2.0 nH until the drawn core's wiring capacitance was known
-(section 1.6.7). The figures below that name the 1.923 nH coil are from the
+(section 1.6.8). The figures below that name the 1.923 nH coil are from the
 run ``L=2.0n Q=10 F=2.4G``, which the tests still make.
 
 The file header names the command without its output path, written as

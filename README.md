@@ -66,10 +66,18 @@ Run the tests and then sign-off on every configuration in `signoff/`:
 make check
 ```
 
-`make corners` runs every bench at every corner, and
-`make coil L=2.0n Q=10 F=2.4G` synthesizes the spiral and writes
-`spice/coil.spice`. CI runs `.ci/run`, which installs what the project needs
-and calls `make check`.
+`make corners` runs every bench at every corner, and `make sim BENCH=swing
+CORNER=ss_hot` runs one bench at one corner. `make coil` synthesizes the
+spiral of the product (target L=1.87n Q=10 F=2.4G) and writes
+`spice/coil.spice`; other targets are given as in `make coil L=2.0n Q=10
+F=2.4G`. `make layout` draws the core in Magic, measures LU.b and the
+wide-line spacing with the project's own script, signs the core off
+(`signoff/vco_core.toml`) and resimulates coverage and swing at tt on the
+extracted netlist against the schematic. `make mc` runs the rows that depend
+on matching with fixed-seed mismatch samples, and `make crossings` runs each
+block's shortest bench at corners between the locked ones. Neither is part of
+CI, and their logs are left in build/mc and build/crossings. CI runs
+`.ci/run`, which installs what the project needs and calls `make check`.
 
 ## 3 Tools
 
@@ -82,7 +90,9 @@ The project needs the following tools, installed on the build machine.
 | Verilator (through ngspice's vlnggen) | the counter in the whole-circuit bench |
 | Icarus Verilog | the counter's boundary testbench |
 | Yosys with read_slang | the counter on sg13g2_stdcell for the power bench |
-| Python 3 with numpy, scipy and pytest | coil synthesis, measurement scripts and tests |
+| Python 3 with numpy, scipy, pytest and klayout | coil synthesis, measurement scripts, the layout rule script and tests |
+| Magic 8.3 and netgen | the drawn core, its extraction, and signoff's LVS |
+| KLayout with its Python module ($PYTHON_EXE) | the kit's varactor cell, DRC and the layout rule script |
 | IHP SG13G2 PDK under /opt/pdk | device models and standard cells, through the kit overlay below |
 
 The project runs on the installed kit with one update. The kit's
@@ -107,16 +117,17 @@ at one corner; `signoff sim` outside make needs `PDK_ROOT=$PWD/build/kit`.
 | rtl/ | freq_counter.sv and its d_cosim wrapper |
 | coil/ | coil synthesis (Python) and the SG13G2 metal stack |
 | benches/ | ngspice benches and the scripts that measure their output |
-| scripts/ | counter synthesis and netlist writer |
+| scripts/ | counter synthesis and netlist writer, kit overlay, core extraction, layout rule measurement |
+| layout/ | the core's Magic script and its helpers (varactor cell, EXTBlock, plot, band shift) |
+| kit/ | the kit update applied by `make kit` |
 | tests/ | pytest tests, the counter boundary testbench, cases and planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations (armtank, vco_core) and the pending list |
 | doc/ | design notes and the design review |
 
 ## 5 Status
 
-Open rows, parts and planted faults are listed in `signoff/pending`, which CI
-prints. The kit's sg13_hv_svaricap model stops every transient above 52.5 C
-with the varactor well biased, so the rows that tune the varactor cannot run
-at ss_hot (doc/notes.rst, section 5.4). The real-number model, the phase-noise
-estimate, the counter's own bench, reset test and flow, the layout of the
-core and the datasheet are not built yet.
+Open rows, parts, review faults and planted faults are listed in
+`signoff/pending`, which CI prints. The real-number model, the phase-noise
+estimate, the counter's own bench, reset test and flow, the counter repairs
+of the design review, the second circuit fault and the datasheet are not built
+yet.
