@@ -49,14 +49,14 @@ option numdgt=8
 save v(outp) v(outn)
 
 * band 0 to 7
-tran 2p 90n 15n 2p
+tran 2p 70n 15n 2p
 let vdiff = v(outp) - v(outn)
 wrdata band_step_up.txt vdiff
 
 * band 7 to 0
 alterparam rising = 0
 reset
-tran 2p 90n 15n 2p
+tran 2p 70n 15n 2p
 let vdiff = v(outp) - v(outn)
 wrdata band_step_down.txt vdiff
 .endc

@@ -17,7 +17,7 @@ Rref    vdd     iref    1meg
 * controls; the loop below sets band and vtune
 Vtune   tune_src 0      0
 Rtune   tune_src vtune  1k
-Ven     en_src  0       pwl(0 0 1n 0 1.1n {vdd})
+Ven     en_src  0       {vdd}
 Ren     en_src  en      100
 Vb0     b0_src  0       0
 Vb1     b1_src  0       0
@@ -32,8 +32,9 @@ Clop    outp    vss     20f
 Clon    outn    vss     20f
 Xload   div4 vdd vss div4_load
 
-* 1 mV differential kick at the enable edge
-Ikick   outn    outp    pwl(0 0 1n 0 1.05n 20u 1.1n 0)
+* The core starts enabled from its balanced operating point, so a 10 mV
+* differential kick at 0.1 ns starts each run.
+Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -56,7 +57,7 @@ foreach tag b0_mid b1_mid b2_mid b3_mid b4_mid b5_mid b6_mid b7_mid b0_high b7_l
   alter Vb1 dc = (floor(band/2) - 2*floor(band/4))*vddc
   alter Vb2 dc = floor(band/4)*vddc
   alter Vtune dc = tunes[k]*vddc
-  tran 2p 36n 20n
+  tran 2p 24n 10n
   let vdiff = v(outp) - v(outn)
   let div4 = v(div4)
   wrdata divide_{$tag}.txt vdiff div4

@@ -1286,8 +1286,10 @@ the last column, and the statistics are over the N samples.
 =============================  ========  =======  ======  ======  =======  ========  ======================================
 Row (figure)                   Corner    Samples  Worst   Mean    Sigma    Failures  Command (BENCH, C, N)
 =============================  ========  =======  ======  ======  =======  ========  ======================================
-divide_drive (failures)        ss_hot    100      1       0.09    0.288    9         divide_drive, ss_hot,ss_cold, 100
-divide_drive (failures)        ss_cold   100      0       0       0        0         divide_drive, ss_hot,ss_cold, 100
+divide_drive, nine periods     ss_hot    100      1       0.09    0.288    9         divide_drive, ss_hot,ss_cold, 100
+divide_drive, nine periods     ss_cold   100      0       0       0        0         divide_drive, ss_hot,ss_cold, 100
+divide_drive, ten periods      ss_hot    100      0       0       0        0         divide_drive, ss_hot,ss_cold, 100
+divide_drive, ten periods      ss_cold   100      0       0       0        0         divide_drive, ss_hot,ss_cold, 100
 divide_core, band 0, VDD       ss_hot    30       0       0       0        0         divide_band, ss_hot, 30
 divide_core, band 7, 0 V       ss_hot    30       0       0       0        0         divide_band, ss_hot, 30
 startup (time_ns)              ss_cold   30       10.18   9.685   0.261    0         startup, ss_cold, 30
@@ -1310,8 +1312,9 @@ periods (nine rising edges). Whether the ninth edge is inside depends on the
 phase of div4 at 24 ns, which mismatch moves. Measured with seven periods, the
 same 1,000 tables (200 samples, five frequencies) give no failure and a worst
 frequency error of 0.004% against the 0.2% tolerance. The deck now keeps ten
-periods (40 input cycles). The run with ten periods is given in the table
-below.
+periods (40 input cycles), and the same command run again with it (the rows
+"ten periods" above, which also use the doubled timed pull-up and the drawn
+core, neither of which the prescaler sees) read no failure in 200 samples.
 
 Note that band 0 at vtune = VDD runs the tank up to 2.913 GHz at ss_hot under
 mismatch, above the 2.9 GHz top of the divide_drive sweep. The divide_core

@@ -143,7 +143,7 @@ def test_count_file_without_done_fails(tmp_path):
 
 
 def divided_table(tank_hz, ratio, vdd=1.2):
-    time = np.linspace(20e-9, 36e-9, 100_000)
+    time = np.linspace(10e-9, 24e-9, 100_000)
     vdiff = 0.4 * np.sin(2 * np.pi * tank_hz * time)
     div4 = np.where(np.sin(2 * np.pi * tank_hz / ratio * time) > 0, vdd, 0.0)
     return {"time": time, "vdiff": vdiff, "div4": div4}
