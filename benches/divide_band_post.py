@@ -9,6 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divide_post
 import waves
 
+# the deck starts from the enable edge and keeps 20 ns to 36 ns
+START_S = 22e-9
+STOP_S = 36e-9
+
 
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -18,7 +22,7 @@ def run():
         if name not in table:
             raise waves.WaveError(f"divide_band.txt has no column {name}")
 
-    tank, division = divide_post.ratio(table, vdd)
+    tank, division = divide_post.ratio(table, vdd, START_S, STOP_S)
     if tank is not None:
         waves.figure("tank_ghz", tank / 1e9)
         waves.figure("ratio", division)
