@@ -158,27 +158,31 @@ stand in signoff/pending and are not in this table.
 2. CI time
 ==========
 
-The first full CI run (2026-12-25, clean clone, 8 cores) took 20 minutes after
-installation. The CPU time of each bench, summed over its runs at every
-corner of its rows, is given below against the estimate of the plan.
+The final CI run of this landing (2026-12-25, clean clone of commit cc233fd,
+8 cores) took 1592 s (26.5 minutes) after installation. The two
+configurations ran side by side, armtank's spec check took 1436 s and its
+faults 91 s, and vco_core (DRC, LVS, extraction, its own row at three corners
+and its fault) ended after 4 minutes. The run time of each bench, summed over
+its runs at every corner of its rows, is given below against the plan's
+estimate and the first CI run. The times are wall times of runs that share
+the cores.
 
-=================  ======  ============  ==============
-Bench              Runs    CPU minutes   Plan estimate
-=================  ======  ============  ==============
-coverage           7       13.2          16
-divide_core        7       29.4          10
-divide_drive       20      4.4           15
-whole              7       19.7          22
-power              1       12.2          8
-swing and startup  2       1.1           3
-coil and tests     1       0.3           1
-counter fault      1       0.1           8
-=================  ======  ============  ==============
+=================  ======  ============  ===================  ==============
+Bench              Runs    Minutes       First run (minutes)  Plan estimate
+=================  ======  ============  ===================  ==============
+coverage           8       38.5          13.2                 16
+divide_core        8       31.6          29.4                 10
+divide_drive       20      7.3           4.4                  15
+whole              8       52.8          19.7                 22
+power              1       7.6           12.2                 8
+band_step          8       14.6          not built            not planned
+swing and startup  2       2.8           1.1                  3
+=================  ======  ============  ===================  ==============
 
-The plan's figure for swing and startup includes the noise bench, and its
-figure for faults covers all four.
-
-divide_core costs three times its estimate because each of its ten runs
-carries the prescaler chain and the counter's clock load for 70 ns. The runs
-at ss_hot and ss_hot_lowcap stop early on the kit's varactor model (design
-notes, section 5.4) and are not in these figures at full length.
+The first run had seven corners, five of them without the 85 C runs of the
+varactor, and the schematic core. This run has eight corners, all of them
+complete, and the drawn core. divide_core was cut from 70 ns to 24 ns a run,
+the whole bench from 450 ns to 410 ns, and the power bench's counter run from
+79 ns to 41 ns. signoff starts the runs in the order of the locked rows, so
+the power bench, whose counter run is the longest single run, starts after
+the whole bench's runs are dispatched.

@@ -537,7 +537,10 @@ In the off state the plates of a unit couple through the switch columns by
 
 Sign-off of the drawn core (`signoff run signoff/vco_core.toml`) gives zero
 DRC errors, an LVS match of 69 devices and 11 ports, and the own row
-core_amplitude on the extracted netlist given below.
+core_amplitude on the extracted netlist given below. These figures and the
+band shifts below were made with the 1.923 nH coil and the first timed
+pull-up pair; chapter 5 gives the final core with the 1.867 nH coil
+(core_amplitude 670.9 mV at tt, 565.5 mV at ss_hot, 791.7 mV at ff_cold).
 
 =========  =================  ====================
 Corner     extracted          schematic, estimate
@@ -1130,10 +1133,11 @@ The netlist holds 243 cells, 75 of them flops.
 5 Whole circuit
 ===============
 
-The figures of this chapter come from the last CI run of 2026-12-25
-(``signoff run signoff/armtank.toml`` on a clean clone), which repeated the
-figures of the first run exactly. Every bench loads the
-tank with the prescaler chain and 20 fF on each output, and div4 with the
+The figures of this chapter come from one CI run of 2026-12-25 (``.ci/run``
+on a clean clone of commit cc233fd, ``signoff run signoff/armtank.toml``).
+The VCO core is simulated on its extraction (section 1.6.4) with the
+1.867 nH coil, and the prescaler chain on its schematic. Every bench loads
+the tank with the prescaler chain and 20 fF on each output, and div4 with the
 counter's clock input (section 2.3).
 
 5.1 Coverage and division
@@ -1142,91 +1146,97 @@ counter's clock input (section 2.3).
 The coverage bench runs every band at both vtune ends. divide_core runs every
 band at vtune = VDD/2, band 0 at VDD and band 7 at 0 V, and counts the runs
 where div4 is not the tank frequency over four. The table gives both at each
-corner.
+corner, with the margin of each coverage end against its limit.
 
-=================  ========  =========  =====================  ============
-Corner             low_ghz   high_ghz   divide_core.failures   band 3, 0 V
-=================  ========  =========  =====================  ============
-tt                 2.1407    2.8022     0                      2.3495 GHz
-ss_cold            2.1261    2.8186     0                      2.3520 GHz
-ff_cold            2.1033    2.6928     0                      2.2765 GHz
-ss_cold_lowcap     2.1939    2.8196     0                      2.3894 GHz
-ff_cold_highcap    2.0424    2.6921     0                      2.2432 GHz
-ss_hot             not run   not run    not run                2.3986 GHz
-ss_hot_lowcap      not run   not run    not run                2.4401 GHz
-=================  ========  =========  =====================  ============
-
-At ss_hot and ss_hot_lowcap only the runs at vtune 0 V complete (section 5.4).
+=================  ========  ======  =========  ======  =====================  ============
+Corner             low_ghz   margin  high_ghz   margin  divide_core.failures   band 3, mid
+=================  ========  ======  =========  ======  =====================  ============
+tt                 2.1474    5.8%    2.7522     5.9%    0                      2.4356 GHz
+ss_hot             2.1550    5.5%    2.8311     8.9%    0                      2.4729 GHz
+ss_cold            2.1324    6.5%    2.7619     6.2%    0                      2.4241 GHz
+ff_cold            2.1129    7.3%    2.6471     1.8%    0                      2.3704 GHz
+ss_hot_lowcap      2.2289    2.2%    2.8338     9.0%    0                      2.5165 GHz
+ss_cold_lowcap     2.1990    3.6%    2.7643     6.3%    0                      2.4633 GHz
+ff_cold_highcap    2.0532    9.9%    2.6460     1.8%    0                      2.3351 GHz
+ss_cold_fastpass   2.1994    3.5%    2.7650     6.3%    0                      2.4639 GHz
+=================  ========  ======  =========  ======  =====================  ============
 
 5.2 Count
 ---------
 
 The whole bench runs the macro at band 3 with vtune at VDD/2 and the counter
-in d_cosim, with a 20 MHz reference and window 4. done rises at 426.06 ns at
+in d_cosim, with a 20 MHz reference and window 4. done rises at 406.06 ns at
 every corner, N + 2 reference edges after the edge that first sees test_en.
 
 =================  ==========  ======  =================  =============  ============
 Corner             freq_ghz    count   expected count     count_error    div4 edge
 =================  ==========  ======  =================  =============  ============
-tt                 2.4504      122     122.52             0.52           0.040 ns
-ss_cold            2.4402      122     122.01             0.01           0.049 ns
-ff_cold            2.3810      119     119.05             0.05           0.029 ns
-ss_cold_lowcap     2.4805      125     124.02             0.98           0.049 ns
-ff_cold_highcap    2.3444      118     117.22             0.78           0.029 ns
+tt                 2.4353      121     121.76             0.76           0.040 ns
+ss_hot             2.4729      124     123.64             0.36           0.054 ns
+ss_cold            2.4239      122     121.20             0.80           0.049 ns
+ff_cold            2.3696      119     118.48             0.52           0.029 ns
+ss_hot_lowcap      2.5165      126     125.82             0.18           0.054 ns
+ss_cold_lowcap     2.4631      124     123.16             0.85           0.049 ns
+ff_cold_highcap    2.3342      117     116.71             0.29           0.029 ns
+ss_cold_fastpass   2.4637      124     123.18             0.82           0.049 ns
 =================  ==========  ======  =================  =============  ============
 
 The expected count is the div4 frequency over the gated 200 ns times 200 ns.
 The div4 edge is the slowest 20% to 80% edge into the counter's clock input.
 
-5.3 Power
----------
+5.3 Power and the other rows
+----------------------------
 
 The power bench makes two transistor runs at tt and 1.2 V. The macro in test
-mode at band 3 and vtune = VDD/2, with its div4 load, draws 4.06 mA (4.875 mW)
-over 60 to 100 ns, with div4 at 611 MHz. The counter, synthesized onto
+mode at band 3 and vtune = VDD/2, with its div4 load, draws 4.869 mW over
+60 ns to 100 ns, with div4 at 607.2 MHz. The counter, synthesized onto
 sg13g2_stdcell and simulated on the kit's standard-cell SPICE, is clocked at
-611 MHz through a copy of cml_to_cmos and draws 0.439 mW over 30 div4 cycles
-in its counting state. The bench fails unless the lowest count bit toggles
-through that window. The total is 5.314 mW against 8.4 mW.
+that frequency through a copy of cml_to_cmos and draws 0.431 mW over 16 div4
+cycles in its counting state. The bench fails unless the lowest count bit
+toggles through that window. The total is 5.30 mW against 8.4 mW.
+
+The remaining rows of the same run are given below.
+
+=================  ==================  ==========================================
+Row                Worst               Other corners
+=================  ==================  ==========================================
+swing              565.5 mV, ss_hot    band 0 754.5 and 820.7 mV, band 7 613.9 mV
+startup            10.14 ns, ss_cold   tail at 90% after 8.03 ns
+divide_drive       0 failures          20 samples at ss_hot and ss_cold
+band_step          13.49 ns, ff_cold   6.76 ns (ss_hot_lowcap) to 13.49 ns
+                   _highcap            (ff_cold_highcap), band 7 to 0 slower
+core_amplitude     565.5 mV, ss_hot    670.9 mV at tt, 791.7 mV at ff_cold
+=================  ==================  ==========================================
 
 5.4 Varactor model at 85 C
 --------------------------
 
-The kit's sg13_hv_svaricap carries a well-to-substrate diode whose junction
-potential (vj = 0.1 V with the default temperature equation) crosses zero at
-52.5 C. Above that, any run in which the varactor well sits more than about
-30 mV above VSS stops at its first time point. At ss_hot this stops every
-run with vtune above 0 V. It also stops runs at vtune 0 V that start from an
-enable edge: the tank's common mode moves as the tail comes up, and the
-varactor couples that step into the well through the 1 kOhm vtune source (a
-whole run at ss_hot with vtune at 0 V stopped at 3.3 ns). The swing bench
-starts enabled, so its vtune = 0 V runs complete. The own row swing_vtune_low
-runs bands 0 and 7 at vtune 0 V at ss_hot, which holds the least amplitude of
-the swing row, and read 555 mV. coverage, swing, divide_core and count stay
-in the pending list for ss_hot and ss_hot_lowcap.
+Every run uses the kit overlay of ``make kit`` (README, section 3), so the
+varactor's well diode keeps a positive junction potential at 85 C, and every
+row runs at ss_hot and ss_hot_lowcap.
 
 5.5 Run time
 ------------
 
-The first CI run took 20 minutes after installation on 8 cores, of which
-signoff's spec check took 19.5 minutes. The CPU time of each bench in that
-run, summed over its runs, is given below. The last run, with the own swing
-row and the second planted fault, took 23 minutes.
+The CI run of section 5 took 1592 s (26.5 minutes) after installation on
+8 cores, with the two configurations side by side. The armtank spec check took
+1436 s and its faults 91 s, and vco_core ended after 4 minutes. The run time
+of each bench, summed over its runs, is given below. The runs share the cores,
+so these are wall times of single runs under load, longer than on an idle
+core (startup took 51 s alone on the extracted core).
 
-==============  ======  ============  ==========================
-Bench           Runs    CPU minutes   Longest run
-==============  ======  ============  ==========================
-coverage        7       13.2          2.3 min (ff_cold)
-divide_core     7       29.4          6.1 min (ff_cold)
-divide_drive    20      4.4           0.2 min
-whole           7       19.7          4.4 min (ff_cold)
-power           1       12.2          12.2 min (tt)
-swing           1       0.5           0.5 min (ss_hot)
-startup         1       0.6           0.6 min (ss_cold)
-==============  ======  ============  ==========================
-
-The ss_hot and ss_hot_lowcap runs stop early, so a run with a mended varactor
-model would add about 25 CPU minutes.
+==============  ======  ============  ==============================
+Bench           Runs    Minutes       Longest run
+==============  ======  ============  ==============================
+whole           8       52.8          7.3 min (ff_cold)
+coverage        8       38.5          5.1 min (tt)
+divide_core     8       31.6          4.0 min (ss_cold_lowcap)
+band_step       8       14.6          1.9 min (ss_cold_lowcap)
+power           1       7.6           7.6 min (tt)
+divide_drive    20      7.3           0.5 min
+swing           1       1.8           1.8 min (ss_hot)
+startup         1       1.0           1.0 min (ss_cold)
+==============  ======  ============  ==============================
 
 6 Integration findings
 ======================
@@ -1243,19 +1253,40 @@ done after the end of the run
    test_en raised at 100 ns, so the two-flop reset release in the clk_ref
    domain moved the first sampling edge to 175 ns and done to 475 ns, past the
    450 ns run. Fix: reset released at 10 ns and test_en raised at 80 ns, so
-   done rises at 426 ns.
+   done rose at 426 ns. The reference now starts at 5 ns, with the reset
+   released at 2 ns and test_en raised at 60 ns, so done rises at 406 ns in
+   a 410 ns run.
 
 Slow counter run in the power bench
    Cause: a 5 ps transient step on 243 standard cells (about 3,000
    transistors) held the counter run to the step, which had not finished
    after 10 CPU minutes and was stopped.
    Fix: a 20 ps step, a 200 MHz reference until the gate opens, and 30 div4
-   cycles from 30 ns; the run takes 12 minutes at tt.
+   cycles from 30 ns; the run took 12 minutes at tt. It now reaches the
+   counting state with a 400 MHz reference by 15 ns and averages 16 div4
+   cycles, about 8 minutes on a loaded machine. A 40 ps step gave the same
+   figure in the same time, so the step stays at 20 ps.
 
 Cells of a command bench
    Cause: the power bench named one cell, so its netlist held only
    cml_to_cmos and the macro did not elaborate. Fix: the bench lists every
    leaf block in cell.
+
+Bench time-outs on the drawn core
+   Cause: in the first clean-clone run with the drawn core, eight benches
+   ran side by side with the core's own sign-off, and every coverage run took
+   about eight minutes against its eight-minute time-out. Six of eight
+   corners gave no value. A single startup run took 51 s on the extracted
+   core and 48 s on the schematic on an idle machine, so the extraction is
+   not the cause. Fix: divide_core starts enabled and keeps 24 ns a run, the
+   whole bench and band_step are shorter, and every time-out has room for a
+   loaded machine.
+
+Labels of the drawn core's figures
+   signoff's table calls the armtank rows "met on the schematic", because the
+   prescaler chain is not drawn. The footer of each run lists the cells
+   simulated from their schematics, and vco_core is not among them, so
+   coverage and swing are judged on the extracted core.
 
 
 7 Mismatch and crossings

@@ -29,26 +29,38 @@ frequency as a number. The spiral is synthesized by evolutionary search.
 
 ## 1 Results
 
-The table below gives the figures of the specification's rows from the
-schematic (every block as transistors with estimated wire loads, the coil as
-its synthesized pi model). Every figure comes from the last CI run of
-2026-12-25 (`signoff run signoff/armtank.toml` on a clean clone, SIGNOFF
-OPEN), at the four corners of the specification and three corners that cross
-the MIM error against the varactor oxide error (ss_hot_lowcap, ss_cold_lowcap,
-ff_cold_highcap). The worst corner is named.
+The table below gives the figures of the specification's rows. The VCO core
+is drawn and simulated on its extraction (Magic's wiring capacitance with the
+kit's varactors put back), the prescaler chain on its schematic with estimated
+wire loads, the coil as its synthesized pi model and the counter in d_cosim.
+Every figure comes from one CI run of 2026-12-25 (`.ci/run` on a clean clone
+of commit cc233fd, 1592 s after installation, armtank SIGNOFF OPEN and
+vco_core SIGNOFF PASS), at the four corners of the specification, three
+corners that cross the MIM error against the varactor oxide error
+(ss_hot_lowcap, ss_cold_lowcap, ff_cold_highcap) and one crossing kept from
+`make crossings` (ss_cold_fastpass). The worst corner is named, and the margin
+is taken against the limit.
 
-| Row | Limit | Figure, schematic | Worst corner | Status |
-|---|---|---|---|---|
-| coverage_low | at most 2.28 GHz | 2.194 GHz | ss_cold_lowcap | met at five corners; ss_hot and ss_hot_lowcap do not run (kit model, section 5) |
-| coverage_high | at least 2.60 GHz | 2.692 GHz | ff_cold_highcap | met at five corners; ss_hot and ss_hot_lowcap do not run |
-| swing | at least 400 mV | 555 mV at vtune 0 V | ss_hot | the vtune = VDD runs do not run; own row swing_vtune_low met |
-| startup | at most 50 ns | 9.69 ns | ss_cold | met |
-| divide_core | 0 failures | 0 | every corner run | met at five corners; ss_hot and ss_hot_lowcap do not run |
-| divide_drive | 0 failures | 0 in 20 mismatch samples | ss_hot, ss_cold | met |
-| function_typical | 2.28 to 2.60 GHz | 2.450 GHz | tt | met |
-| count | at most 2 | 0.98 | ss_cold_lowcap | met at five corners; ss_hot and ss_hot_lowcap do not run |
-| power | at most 8.4 mW | 5.31 mW (analog 4.88, counter 0.44) | tt | met |
-| model, phase_noise, logic rows | | | | not built yet |
+| Row | Limit | Figure | Worst corner | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 2.28 GHz | 2.2289 GHz | ss_hot_lowcap | 2.2% | extracted core | met at every corner |
+| coverage_high | at least 2.60 GHz | 2.6460 GHz | ff_cold_highcap | 1.8% | extracted core | met at every corner |
+| swing | at least 400 mV | 565.5 mV | ss_hot | 41% | extracted core | met |
+| startup | at most 50 ns | 10.14 ns | ss_cold | 39.9 ns | extracted core | met |
+| divide_core | 0 failures | 0 | every corner | | extracted core | met at every corner |
+| divide_drive | 0 failures | 0 in 20 mismatch samples | ss_hot, ss_cold | | schematic prescaler | met |
+| function_typical | 2.28 to 2.60 GHz | 2.4353 GHz | tt | 6.8% and 6.3% | extracted core | met |
+| count | at most 2 | 0.845 | ss_cold_lowcap | 1.16 counts | extracted core | met at every corner |
+| power | at most 8.4 mW | 5.30 mW (analog 4.87, counter 0.43) | tt | 37% | extracted core | met |
+| band_step (own) | at most 20 ns | 13.49 ns | ff_cold_highcap | 6.5 ns | extracted core | met at every corner |
+| core_amplitude (own, vco_core) | at least 400 mV | 565.5 mV | ss_hot | 41% | extracted core | met at tt, ss_hot, ff_cold |
+| model, phase_noise, logic rows | | | | | | not built yet |
+
+The coverage margins add to 4.0%, so they cannot both reach 2% with the coil
+alone (design notes, section 1.6.8). signoff's own table labels the armtank
+rows "met on the schematic", because the prescaler chain is not drawn; its
+run footer lists the cells simulated from their schematics, and vco_core is
+not among them.
 
 ## 2 Use
 
