@@ -541,6 +541,10 @@ core_amplitude on the extracted netlist given below. These figures and the
 band shifts below were made with the 1.923 nH coil and the first timed
 pull-up pair; chapter 5 gives the final core with the 1.867 nH coil
 (core_amplitude 670.9 mV at tt, 565.5 mV at ss_hot, 791.7 mV at ff_cold).
+``make layout`` on the final core, run in the clone of the CI run of
+chapter 5, gave band shifts from -2.06% (band 7, vtune 0 V) to -4.38% (band
+0, vtune VDD) and a swing at tt of 670.9 mV extracted against 678.9 mV on the
+schematic.
 
 =========  =================  ====================
 Corner     extracted          schematic, estimate
