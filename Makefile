@@ -94,11 +94,13 @@ MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 RESIM       := build/layout/resim
 
-.PHONY: layout layout-gds layout-draw layout-resim layout-rules
+.PHONY: layout layout-gds layout-draw layout-signoff layout-resim layout-rules
 
-layout: layout-draw layout-rules
+# The core is drawn and extracted once, then checked and resimulated.
+layout: layout-rules layout-signoff layout-resim
+
+layout-signoff: layout-draw
 	signoff run -j $(LAYOUT_JOBS) signoff/vco_core.toml
-	$(MAKE) layout-resim
 
 # Magic reports script errors without an exit status, so each step checks
 # that its output was written.

@@ -12,7 +12,8 @@ STEP_S = 20.05e-9
 REFERENCE_S = 15e-9
 TOLERANCE = 1e-3
 
-RUNS = [("up", "0 to 7"), ("down", "7 to 0")]
+# band 0 to 7, then 7 to 0
+RUNS = ("up", "down")
 
 
 def settle(table):
@@ -25,7 +26,7 @@ def settle(table):
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst = 0.0
-    for name, _ in RUNS:
+    for name in RUNS:
         table = waves.load_table(os.path.join(folder, f"band_step_{name}.txt"))
         time, final = settle(table)
         waves.figure(f"{name}_settle_ns", time * 1e9)

@@ -57,20 +57,16 @@ link_tree() {
 
 rm -rf "$overlay"
 link_tree "$installed/$kit" "$overlay/$kit" "$models"
-for name in "${replaced[@]}"; do
-    rm "$overlay/$kit/$models/$name"
-done
 
-# old form: copy and patch; fixed form: link as installed
+# old form: the links are replaced by patched copies; fixed form: the links
+# to the installed files stay
 if [ "$form" = old ]; then
     for name in "${replaced[@]}"; do
+        rm "$overlay/$kit/$models/$name"
         cp "$installed/$kit/$models/$name" "$overlay/$kit/$models/$name"
     done
     patch --quiet --no-backup-if-mismatch -d "$overlay/$kit" -p1 < "$patch_file"
     echo "kit overlay: $overlay/$kit with the svaricap dsubw card at vj = 0.3357"
 else
-    for name in "${replaced[@]}"; do
-        ln -sf "$installed/$kit/$models/$name" "$overlay/$kit/$models/$name"
-    done
     echo "kit overlay: $overlay/$kit links the installed kit, which carries the fix"
 fi
