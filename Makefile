@@ -13,7 +13,7 @@ KIT      := build/kit/.done
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # Every simulation runs on the installed kit with the varactor diode update
-# (scripts/kit_overlay.sh), never on the kit as installed.
+# (kit/kit_overlay.sh), never on the kit as installed.
 export PDK_ROOT := $(abspath build/kit)
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
@@ -32,8 +32,8 @@ all: kit cosim counter coil-check
 
 kit: $(KIT)
 
-$(KIT): scripts/kit_overlay.sh kit/svaricap_dsubw_vj.patch
-	bash scripts/kit_overlay.sh $(KIT_ROOT) build/kit kit/svaricap_dsubw_vj.patch
+$(KIT): kit/kit_overlay.sh kit/svaricap_dsubw_vj.patch
+	bash kit/kit_overlay.sh $(KIT_ROOT) build/kit kit/svaricap_dsubw_vj.patch
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -76,12 +76,12 @@ build/cosim/freq_counter_cosim.so: rtl/freq_counter.sv rtl/cosim/freq_counter_co
 
 counter: build/counter/freq_counter.spice
 
-build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl scripts/counter_spice.py $(VENV)/.done $(KIT)
+build/counter/freq_counter.spice: rtl/freq_counter.sv flow/synth_counter.tcl flow/counter_spice.py $(VENV)/.done $(KIT)
 	mkdir -p build/counter
 	COUNTER_LIB=$(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	COUNTER_OUT=build/counter/freq_counter \
-	TMPDIR=/tmp yosys -q -l build/counter/synth.log -c scripts/synth_counter.tcl
-	$(PYTHON) scripts/counter_spice.py build/counter/freq_counter.json \
+	TMPDIR=/tmp yosys -q -l build/counter/synth.log -c flow/synth_counter.tcl
+	$(PYTHON) flow/counter_spice.py build/counter/freq_counter.json \
 	    $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 # ----------------------------------------------------------------------------
@@ -92,7 +92,7 @@ build/counter/freq_counter.spice: rtl/freq_counter.sv scripts/synth_counter.tcl 
 
 # Flow and timing run in build/counter_flow, from an empty folder every time.
 counter-flow:
-	bash scripts/counter_flow.sh
+	bash flow/counter_flow.sh
 
 # ----------------------------------------------------------------------------
 # Layout: drawn core, sign-off and resimulation on the extracted netlist
@@ -128,7 +128,7 @@ layout-draw: layout-gds venv
 	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	test -s build/layout/vco_core.magic.spice -a -s build/layout/svaricap.magic.spice || \
 	    { tail -20 build/layout/extract.log; exit 1; }
-	$(PYTHON) scripts/core_extract.py build/layout/vco_core.magic.spice \
+	$(PYTHON) layout/core_extract.py build/layout/vco_core.magic.spice \
 	    --cell build/layout/svaricap.magic.spice -o build/layout/vco_core.extracted.spice
 
 # Coverage and swing at tt on the extracted core against the schematic.
@@ -142,7 +142,7 @@ layout-resim: all layout-draw
 	    $(RESIM).extracted/spec/coverage/tt/run.log
 
 layout-rules: layout-gds
-	$(PYTHON_EXE) scripts/layout_rules.py build/layout/vco_core.gds vco_core
+	$(PYTHON_EXE) layout/layout_rules.py build/layout/vco_core.gds vco_core
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -223,7 +223,7 @@ ate:
 	        { echo "error: BAND must be one of 0 to 7 (make ate BAND=5, or make ate SCREEN=1)"; exit 1; }; \
 	fi
 	$(MAKE) --no-print-directory all layout-draw
-	$(PYTHON3) scripts/ate.py $(if $(SCREEN),--screen,--band $(BAND))
+	$(PYTHON3) ate/ate.py $(if $(SCREEN),--screen,--band $(BAND))
 
 # ----------------------------------------------------------------------------
 # Real-number model
@@ -236,7 +236,7 @@ MODEL_TABLE := model/armtank_vco_table.svh
 
 model: all layout-draw
 	set -o pipefail; signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) | tee build/model.log
-	$(PYTHON) scripts/model_fit.py $(MODEL_RUN)/spec/model/tt/model_fits.csv --out $(MODEL_TABLE) \
+	$(PYTHON) model/model_fit.py $(MODEL_RUN)/spec/model/tt/model_fits.csv --out $(MODEL_TABLE) \
 	    --source "Command    make model (signoff sim $(CONFIG) model --corner tt)" \
 	    --source "Run        $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git describe --always --dirty), extracted core"
 	grep -h "^| model\|^| adjacent" $(MODEL_RUN)/spec/table.md
@@ -333,7 +333,7 @@ datasheet: all layout-draw
 	run rows signoff sim -j $(DATASHEET_JOBS) $(CONFIG) coverage swing startup whole band_step power noise \
 	    --out $(DATASHEET)/rows && \
 	run model signoff sim -j 1 $(CONFIG) model --corner tt --out $(DATASHEET)/model
-	$(PYTHON) scripts/datasheet.py --runs $(DATASHEET) --out doc
+	PYTHONPATH=doc $(PYTHON) -m datasheet --runs $(DATASHEET) --out doc
 
 # ----------------------------------------------------------------------------
 # Sign-off

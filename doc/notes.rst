@@ -477,7 +477,7 @@ switch contacted over half its fingers      2.7162 GHz    2.6110 GHz
 ~~~~~~~~~~~~~~~~
 
 Magic extracts capacitance only, and cannot extract sg13_hv_svaricap.
-scripts/core_extract.py writes the netlist that the drawn core is simulated
+layout/core_extract.py writes the netlist that the drawn core is simulated
 with (build/layout/vco_core.extracted.spice). It keeps Magic's devices and
 wiring capacitance, drops the small PMOS devices that Magic reads in each
 varactor cell, and puts the schematic's five varactors back on the core's
@@ -618,7 +618,7 @@ Silent script errors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two rules of the SG13G2 Layout Rules are also measured on the core's GDS by
-scripts/layout_rules.py (``make layout-rules``, part of ``make check``), which
+layout/layout_rules.py (``make layout-rules``, part of ``make check``), which
 takes its layer numbers from the kit's layer map. For LU.b (section 7.2), N+
 is Activ not covered by pSD or nSD:block, and a substrate tie is Activ under
 pSD, both outside NWell and PWell:block. The ties are grown by a 128-sided
@@ -1150,7 +1150,7 @@ the wrapper under that name into build/cosim. The bridges into and out of
 d_cosim have 1 ps and 10 ps delays set explicitly.
 
 For the power bench, Yosys maps the counter onto sg13g2_stdcell at the typical
-Liberty (``scripts/synth_counter.tcl``), and ``scripts/counter_spice.py``
+Liberty (``flow/synth_counter.tcl``), and ``flow/counter_spice.py``
 writes the mapped netlist as a subcircuit of the kit's standard-cell SPICE.
 The netlist holds 267 cells, 67 of them flops (``make counter``).
 
@@ -1301,13 +1301,13 @@ ff_cold_highcap    2.52305 GHz  2.13278 GHz  1.1830
 ss_cold_fastpass   2.63845 GHz  2.27141 GHz  1.1616
 =================  ===========  ===========  ========
 
-``scripts/ate_screen.py`` passes a part whose ratio, allowing one count of
+``ate/ate_screen.py`` passes a part whose ratio, allowing one count of
 error in each reading, can lie between the least and greatest ratio of the
 table widened by 1% (1.1369 to 1.2277). Each count must also lie within the
 table's range for its band widened by 3% and one count, which rejects a
 prescaler that divides by eight. The command is::
 
-    python3 scripts/ate_screen.py --band0 COUNT --band7 COUNT --window 4
+    python3 ate/ate_screen.py --band0 COUNT --band7 COUNT --window 4
 
 The window is given in reference cycles (4, 64, 1024 or 16384). The script
 exits with 0 and prints ``screen: pass`` for a good part, exits with 1 and
@@ -1922,7 +1922,7 @@ disable fork in Verilator
 ----------
 
 The counter goes through the stock OpenROAD-flow-scripts flow on the
-platform ihp-sg13g2 by one script, ``scripts/counter_flow.sh``, which
+platform ihp-sg13g2 by one script, ``flow/counter_flow.sh``, which
 ``make counter-flow`` and the bench counter_flow call. The script empties
 build/counter_flow, runs the flow from synthesis to the finished layout with
 three threads, and then times the routed layout in one OpenROAD session for
@@ -1944,8 +1944,8 @@ flow/freq_counter/pre_cts.tcl       keeps the inverter through clock tree synthe
 flow/freq_counter/post_cts.tcl      reads the SDC again on the built tree, then repairs
 flow/freq_counter/make_tracks.tcl   routing tracks on the cell grid
 flow/freq_counter/fastroute.tcl     global routing layers and adjustment
-scripts/counter_sta.tcl             timing of the routed layout at one corner
-scripts/counter_figures.py          figures from the timing logs and route reports
+flow/counter_sta.tcl                timing of the routed layout at one corner
+flow/counter_figures.py             figures from the timing logs and route reports
 ==================================  ==================================================
 
 9.2 Flow settings

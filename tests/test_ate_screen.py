@@ -10,10 +10,10 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "ate"))
 import ate_screen
 
-SCRIPT = os.path.join(ROOT, "scripts", "ate_screen.py")
+SCRIPT = os.path.join(ROOT, "ate", "ate_screen.py")
 
 # Counts of the dead-tank whole-circuit runs at tt, window of four
 DEAD_BAND0 = 126

@@ -10,14 +10,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "core_extract"
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "layout"))
 import core_extract  # noqa: E402
 
 
 def run(magic, tmp_path, cell="cell.spice", core="core.spice"):
     out = tmp_path / "out.spice"
     result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "core_extract.py"), str(magic),
+        [sys.executable, str(ROOT / "layout" / "core_extract.py"), str(magic),
          "--cell", str(CASES / cell), "--core", str(CASES / core),
          "--varactor", str(CASES / "varactor.spice"), "-o", str(out)],
         capture_output=True, text=True)

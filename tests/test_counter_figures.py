@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 import counter_figures
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "counter_flow")

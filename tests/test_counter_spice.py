@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 import counter_spice
 
 PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],

@@ -13,7 +13,7 @@ INSTALLED = os.path.join(os.environ.get("KIT_ROOT", "/opt/pdk"), "ihp-sg13g2")
 OVERLAY = os.path.join(ROOT, "build/kit/ihp-sg13g2")
 MODELS = "libs.tech/ngspice/models"
 REPLACED = ["sg13g2_svaricaphv_mod.lib", "sg13g2_svaricaphv_mod_mismatch.lib"]
-SCRIPT = os.path.join(ROOT, "scripts/kit_overlay.sh")
+SCRIPT = os.path.join(ROOT, "kit/kit_overlay.sh")
 PATCH = os.path.join(ROOT, "kit/svaricap_dsubw_vj.patch")
 
 

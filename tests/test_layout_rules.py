@@ -9,7 +9,7 @@ import pytest
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
 import layout_rules
 
 KIT = os.environ.get("PDK_ROOT") or os.environ.get("KIT_ROOT", "/opt/pdk")

@@ -56,7 +56,7 @@ timing() {
 
         if ! COUNTER_CORNER=$corner COUNTER_LIBERTY="$liberty" COUNTER_SDC=$sdc \
              COUNTER_RESULTS=$results COUNTER_PATHS=$work/timing_$corner.rpt \
-             openroad -no_init -no_splash -threads "$cores" -exit scripts/counter_sta.tcl \
+             openroad -no_init -no_splash -threads "$cores" -exit flow/counter_sta.tcl \
              > "$work/timing_$corner.log" 2>&1; then
             tail -n 25 "$work/timing_$corner.log" >&2
             fail "timing at the $corner corner stopped, see $work/timing_$corner.log"
@@ -71,7 +71,7 @@ time { flow; timing; }
 # Figures
 # ----------------------------------------------------------------------------
 
-python3 scripts/counter_figures.py \
+python3 flow/counter_figures.py \
     --slow "$work/timing_slow.log" --fast "$work/timing_fast.log" \
     --drc "$reports/5_route_drc.rpt" --metrics "$logs/5_2_route.json" \
     --spef "$results/6_final.spef"

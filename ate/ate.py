@@ -87,7 +87,7 @@ def main():
             results = run_whole(SCREEN_BANDS, "build/ate/screen")
             for band in SCREEN_BANDS:
                 report(band, results[band])
-            command = [sys.executable, os.path.join(ROOT, "scripts", "ate_screen.py"),
+            command = [sys.executable, os.path.join(ROOT, "ate", "ate_screen.py"),
                        "--band0", f"{results[0]['count']:.0f}",
                        "--band7", f"{results[7]['count']:.0f}", "--window", str(WINDOW)]
             sys.exit(subprocess.run(command, cwd=ROOT).returncode)
