@@ -10,7 +10,7 @@ import types
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
-import datasheet
+from datasheet import runs, tables
 
 VALUES = """row,where,value,unit,netlist
 coverage_low,tt,2.14736,GHz,schematic
@@ -72,20 +72,20 @@ def svh(tmp_path, swing="-0.018"):
 # ----------------------------------------------------------------------------
 
 def test_known_values_give_the_table_row(tmp_path):
-    values = datasheet.read_values(write(tmp_path / "values.csv", VALUES))
+    values = runs.read_values(write(tmp_path / "values.csv", VALUES))
     assert values["coverage_low"] == {"tt": 2.14736, "ss_hot_lowcap": 2.22891}
-    worst = datasheet.read_worst(write(tmp_path / "table.md", TABLE), values)
+    worst = runs.read_worst(write(tmp_path / "table.md", TABLE), values)
     spec = {"name": "coverage_low", "max": 2.28, "unit": "GHz"}
     run = types.SimpleNamespace(label="R1", netlist="extracted core")
-    row = datasheet.electrical_row("coverage_low", spec, worst, values["coverage_low"]["tt"], run)
+    row = tables.electrical_row("coverage_low", spec, worst, values["coverage_low"]["tt"], run)
     assert row == ["Coverage, low end", "at most 2.28 GHz", "2.147 GHz", "2.229 GHz",
                    "ss_hot_lowcap", "extracted core", "R1", "met"]
     assert worst["swing"]["status"] == "not met"
 
 
 def test_missing_values_fail(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(str(tmp_path / "values.csv"))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_values(str(tmp_path / "values.csv"))
 
 
 @pytest.mark.parametrize("text", [
@@ -97,17 +97,17 @@ def test_missing_values_fail(tmp_path):
     "row,where,value,unit,netlist\n",
 ])
 def test_garbled_values_fail(tmp_path, text):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(write(tmp_path / "values.csv", text))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_values(write(tmp_path / "values.csv", text))
 
 
 def test_table_out_of_step_with_values_fails(tmp_path):
-    values = datasheet.read_values(write(tmp_path / "values.csv", VALUES))
+    values = runs.read_values(write(tmp_path / "values.csv", VALUES))
     for changed in (TABLE.replace("| 2.2289 | GHz", "| 2.3 | GHz"),
                     TABLE.replace("| ss_hot_lowcap |", "| ff_cold |"),
                     TABLE.replace("not met on", "passed on")):
-        with pytest.raises(datasheet.DatasheetError):
-            datasheet.read_worst(write(tmp_path / "table.md", changed), values)
+        with pytest.raises(runs.DatasheetError):
+            runs.read_worst(write(tmp_path / "table.md", changed), values)
 
 
 # ----------------------------------------------------------------------------
@@ -115,10 +115,10 @@ def test_table_out_of_step_with_values_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_run_log_read(tmp_path):
-    record = datasheet.read_run_log(write(tmp_path / "rows.log", LOG))
+    record = runs.read_run_log(write(tmp_path / "rows.log", LOG))
     assert record["command"].startswith("signoff sim -j 4") and record["commit"] == "9e21e69"
     assert record["end"] - record["start"] == 30 * 60 + 30
-    assert datasheet.schematic_cells(record["text"], "rows.log") == {"prescaler_bias", "cml_to_cmos",
+    assert runs.schematic_cells(record["text"], "rows.log") == {"prescaler_bias", "cml_to_cmos",
                                                            "sg13g2_buf_8", "cml_latch"}
 
 
@@ -130,19 +130,19 @@ def test_run_log_read(tmp_path):
     LOG.replace("# commit   9e21e69\n", ""),
 ])
 def test_bad_run_log_fails(tmp_path, text):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_run_log(write(tmp_path / "rows.log", text))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_run_log(write(tmp_path / "rows.log", text))
 
 
 def test_figures_read_from_echo_lines_only(tmp_path):
     text = "tstart              =  1.0531e-08 targ=  1.0531e-08\nlow_ghz = 2.2289\nhigh_ghz = 2.646\n"
-    assert datasheet.read_figures(write(tmp_path / "run.log", text)) == {"low_ghz": 2.2289, "high_ghz": 2.646}
+    assert runs.read_figures(write(tmp_path / "run.log", text)) == {"low_ghz": 2.2289, "high_ghz": 2.646}
 
 
 @pytest.mark.parametrize("text", ["low_ghz = nan\n", "low_ghz = 2.2x\n", "low_ghz = 2.1\nlow_ghz = 2.2\n"])
 def test_garbled_figures_fail(tmp_path, text):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_figures(write(tmp_path / "run.log", text))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_figures(write(tmp_path / "run.log", text))
 
 
 def test_tuning_band_short_of_points_fails(tmp_path):
@@ -153,8 +153,8 @@ def test_tuning_band_short_of_points_fails(tmp_path):
         lines = [f"tune{point}_{kind} = {point + 1}" for point in range(7) for kind in ("v", "ghz", "mv")]
         (folder / f"tt_band_{band}.0" / "run.log").write_text("\n".join(lines + [f"points = {points}"]) + "\n")
     run = types.SimpleNamespace(label="R3", folder=str(tmp_path))
-    with pytest.raises(datasheet.DatasheetError, match="band 5"):
-        datasheet.tuning_curves(run, "tt")
+    with pytest.raises(runs.DatasheetError, match="band 5"):
+        runs.tuning_curves(run, "tt")
 
 
 # ----------------------------------------------------------------------------
@@ -162,26 +162,26 @@ def test_tuning_band_short_of_points_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_expected_count_at_window_four():
-    assert datasheet.expected_count(2.44) == pytest.approx(122.0)
-    assert datasheet.expected_count(2.44, 64) == pytest.approx(1952.0)
+    assert runs.expected_count(2.44) == pytest.approx(122.0)
+    assert runs.expected_count(2.44, 64) == pytest.approx(1952.0)
 
 
 def test_model_frequency_from_the_table(tmp_path):
-    vdd, bands, source = datasheet.read_model_table(svh(tmp_path))
+    vdd, bands, source = runs.read_model_table(svh(tmp_path))
     assert vdd == 1.2 and source == ["a run named here"]
     period_sq = 0.16 - 0.018 * math.tanh((0.9 - 0.55) / 0.63)
-    assert datasheet.model_frequency_hz(bands[3], 0.9, vdd) == pytest.approx(1e9 / math.sqrt(period_sq))
-    assert datasheet.model_frequency_hz(bands[3], 2.0, vdd) == datasheet.model_frequency_hz(bands[3], 1.2, vdd)
+    assert runs.model_frequency_hz(bands[3], 0.9, vdd) == pytest.approx(1e9 / math.sqrt(period_sq))
+    assert runs.model_frequency_hz(bands[3], 2.0, vdd) == runs.model_frequency_hz(bands[3], 1.2, vdd)
 
 
 def test_missing_model_table_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="not in this tree"):
-        datasheet.read_model_table(str(tmp_path / "armtank_vco_table.svh"))
+    with pytest.raises(runs.DatasheetError, match="not in this tree"):
+        runs.read_model_table(str(tmp_path / "armtank_vco_table.svh"))
 
 
 def test_garbled_model_table_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_model_table(svh(tmp_path, swing="-0.0l8"))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_model_table(svh(tmp_path, swing="-0.0l8"))
 
 
 SCREEN = """
@@ -193,7 +193,7 @@ def limits(window):
 
 
 def test_screen_limits_read(tmp_path):
-    limits = datasheet.read_screen_limits(write(tmp_path / "ate_screen.py", SCREEN))
+    limits = runs.read_screen_limits(write(tmp_path / "ate_screen.py", SCREEN))
     assert limits["band0"] == (120, 140)
     assert limits["ratio"] == (1.13, 1.23)
 
@@ -203,13 +203,13 @@ def test_screen_limits_read(tmp_path):
                                   SCREEN.replace("(1.13, 1.23)", "('low', 'high')"),
                                   "def limits(window:\n"])
 def test_screen_limits_unclear_fail(tmp_path, text):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_screen_limits(write(tmp_path / "ate_screen.py", text))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_screen_limits(write(tmp_path / "ate_screen.py", text))
 
 
 def test_missing_screen_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="not in this tree"):
-        datasheet.read_screen_limits(str(tmp_path / "ate_screen.py"))
+    with pytest.raises(runs.DatasheetError, match="not in this tree"):
+        runs.read_screen_limits(str(tmp_path / "ate_screen.py"))
 
 
 # ----------------------------------------------------------------------------
@@ -228,29 +228,29 @@ of commit cc233fd, 1592 s after installation), and the logic rows from one run o
 
 
 def test_readme_rows_read(tmp_path):
-    recorded = datasheet.read_recorded(write(tmp_path / "README.md", README))
+    recorded = runs.read_recorded(write(tmp_path / "README.md", README))
     assert recorded["rows"]["divide_drive"]["figure"] == "0 in 20 mismatch samples"
     assert recorded["rows"]["logic_bench"]["status"] == "not built yet"
     assert recorded["ci_commit"] == "cc233fd" and recorded["ci_date"] == "2026-12-25"
     assert recorded["flow_commit"] == "bebe4cc"
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.recorded_row(recorded, "divide_core")
+    with pytest.raises(runs.DatasheetError):
+        runs.recorded_row(recorded, "divide_core")
 
 
 def test_readme_without_its_run_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_recorded(write(tmp_path / "README.md", README.replace("CI run", "run")))
+    with pytest.raises(runs.DatasheetError):
+        runs.read_recorded(write(tmp_path / "README.md", README.replace("CI run", "run")))
 
 
 def test_pin_table_matches_the_netlists():
-    ports = datasheet.read_macro_ports(os.path.join(datasheet.ROOT, "spice/armtank.spice"),
-                                       os.path.join(datasheet.ROOT, "rtl/freq_counter.sv"))
-    datasheet.check_pins(datasheet.PINS, ports)
-    with pytest.raises(datasheet.DatasheetError, match="clk_ref"):
-        datasheet.check_pins(datasheet.PINS, (ports - {"clk_ref"}) | {"clk_ref2"})
+    ports = runs.read_macro_ports(os.path.join(runs.ROOT, "spice/armtank.spice"),
+                                       os.path.join(runs.ROOT, "rtl/freq_counter.sv"))
+    runs.check_pins(tables.PINS, ports)
+    with pytest.raises(runs.DatasheetError, match="clk_ref"):
+        runs.check_pins(tables.PINS, (ports - {"clk_ref"}) | {"clk_ref2"})
 
 
 def test_table_refuses_an_empty_first_cell():
-    assert datasheet.table(["A", "B"], [["x", "1"]]).splitlines()[1] == "A  B"
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.table(["A", "B"], [["", "1"]])
+    assert tables.table(["A", "B"], [["x", "1"]]).splitlines()[1] == "A  B"
+    with pytest.raises(runs.DatasheetError):
+        tables.table(["A", "B"], [["", "1"]])
