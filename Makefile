@@ -17,9 +17,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT := $(abspath build/kit)
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-L ?= 1.87n
-Q ?= 10
-F ?= 2.4G
+# coil target of the product
+COIL_L := 1.87n
+COIL_Q := 10
+COIL_F := 2.4G
+
+L ?= $(COIL_L)
+Q ?= $(COIL_Q)
+F ?= $(COIL_F)
 
 .PHONY: all kit venv coil coil-check cosim counter test test-python test-rtl \
         test-counter test-model-rtl counter-bench counter-reset sim typ corners model check clean
@@ -57,7 +62,7 @@ coil: venv
 # Rebuilds the committed coil model for signoff's comparison.
 coil-check: venv
 	mkdir -p build/coil
-	$(PYTHON) -m coil L=1.87n Q=10 F=2.4G --out build/coil/coil.spice
+	$(PYTHON) -m coil L=$(COIL_L) Q=$(COIL_Q) F=$(COIL_F) --out build/coil/coil.spice
 
 # ----------------------------------------------------------------------------
 # Counter: d_cosim library and standard-cell netlist
