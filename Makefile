@@ -3,6 +3,7 @@
 # ============================================================================
 
 SHELL    := /bin/bash
+.DELETE_ON_ERROR:
 KIT_ROOT ?= /opt/pdk
 VENV     ?= build/venv
 PYTHON3  ?= python3
@@ -107,7 +108,8 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 LAYOUT_JOBS ?= 2
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
-RESIM       := build/layout/resim
+LAYOUT      := build/layout
+RESIM       := $(LAYOUT)/resim
 
 .PHONY: layout layout-gds layout-draw layout-signoff layout-resim layout-rules
 
@@ -117,24 +119,37 @@ layout: layout-rules layout-signoff layout-resim
 layout-signoff: layout-draw
 	signoff run -j $(LAYOUT_JOBS) signoff/vco_core.toml
 
+# The drawn core and its extraction are files made from their inputs, so a
+# target on an unchanged layout starts at once. layout-gds and layout-draw
+# stay as names, because the planted layout fault of signoff/vco_core.toml
+# builds with make layout-draw.
+layout-gds: $(LAYOUT)/vco_core.gds $(LAYOUT)/vco_core_layout.png
+
+layout-draw: $(LAYOUT)/vco_core.extracted.spice
+
+$(LAYOUT)/svaricap.gds: layout/svaricap.py $(KIT)
+	mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/svaricap.py $@
+
 # Magic reports script errors without an exit status, so each step checks
 # that its output was written.
-layout-gds: kit
-	mkdir -p build/layout
-	rm -f build/layout/vco_core.gds
-	$(PYTHON_EXE) layout/svaricap.py build/layout/svaricap.gds
-	$(MAGIC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/vco_core.gds || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/vco_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco_core.gds build/layout/vco_core_layout.png
+$(LAYOUT)/vco_core.gds: layout/vco_core.tcl layout/extblock.py $(LAYOUT)/svaricap.gds $(KIT)
+	rm -f $@
+	$(MAGIC) layout/vco_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	test -s $@ || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
-layout-draw: layout-gds venv
-	rm -f build/layout/vco_core.magic.spice build/layout/svaricap.magic.spice
-	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
-	test -s build/layout/vco_core.magic.spice -a -s build/layout/svaricap.magic.spice || \
-	    { tail -20 build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/core_extract.py build/layout/vco_core.magic.spice \
-	    --cell build/layout/svaricap.magic.spice -o build/layout/vco_core.extracted.spice
+$(LAYOUT)/vco_core_layout.png: $(LAYOUT)/vco_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+$(LAYOUT)/vco_core.extracted.spice: $(LAYOUT)/vco_core.gds layout/extract.tcl layout/core_extract.py \
+                                    spice/vco_core.spice spice/varactor_pair.spice $(VENV)/.done $(KIT)
+	rm -f $(LAYOUT)/vco_core.magic.spice $(LAYOUT)/svaricap.magic.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT)/extract.log 2>&1
+	test -s $(LAYOUT)/vco_core.magic.spice -a -s $(LAYOUT)/svaricap.magic.spice || \
+	    { tail -20 $(LAYOUT)/extract.log; exit 1; }
+	$(PYTHON) layout/core_extract.py $(LAYOUT)/vco_core.magic.spice \
+	    --cell $(LAYOUT)/svaricap.magic.spice -o $@
 
 # Coverage and swing at tt on the extracted core against the schematic.
 layout-resim: all layout-draw
