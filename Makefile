@@ -215,11 +215,29 @@ sim: all layout-draw
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
+# The four benches of typ run side by side, each into its own log and
+# folder under build/typ. A line is printed as each starts and ends, and the
+# target fails if any of them fails.
+TYP         := build/typ
+TYP_BENCHES := coverage swing whole power
+
 typ: all layout-draw
-	signoff sim $(CONFIG) coverage --corner tt
-	signoff sim $(CONFIG) swing --corner tt
-	signoff sim $(CONFIG) whole --corner tt
-	signoff sim $(CONFIG) power --corner tt
+	rm -rf $(TYP) && mkdir -p $(TYP)
+	for bench in $(TYP_BENCHES); do \
+	    ( start=$$(date +%s); \
+	      echo "typ: $$bench started at $$(date -u '+%H:%M:%S UTC'), log $(TYP)/$$bench.log"; \
+	      signoff sim $(CONFIG) $$bench --corner tt --out $(TYP)/$$bench > $(TYP)/$$bench.log 2>&1; \
+	      status=$$?; \
+	      echo "typ: $$bench ended after $$(( $$(date +%s) - start )) s, exit $$status"; \
+	      echo $$status > $(TYP)/$$bench.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for bench in $(TYP_BENCHES); do \
+	    grep -h "^| " $(TYP)/$$bench/spec/table.md 2>/dev/null | grep -v "^| *Row\|^| *---"; \
+	    [ "$$(cat $(TYP)/$$bench.status 2>/dev/null)" = 0 ] || { echo "typ: $$bench failed"; status=1; }; \
+	done; \
+	exit $$status
 
 corners: all layout-draw
 	for bench in coverage swing startup divide_core divide_drive whole power; do \
