@@ -170,7 +170,7 @@ layout-rules: layout-gds
 
 test: test-python test-rtl
 
-test-python: venv kit
+test-python: venv kit counter
 	KIT_ROOT=$(KIT_ROOT) $(PYTHON) -m pytest -q tests
 
 test-rtl: test-counter test-model-rtl

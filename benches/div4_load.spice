@@ -1,21 +1,26 @@
 * ============================================================================
 * div4_load.spice   counter clock input as the div4 load
 * ============================================================================
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt div4_load in VDD VSS
 
-* clock-root buffer
-Xroot   tree in   VDD VSS  sg13g2_buf_8
-Ctree   tree VSS  20f
-
 * flop clock pins
-* 27 x 2.80 fF, the CLK capacitance of sg13g2_dfrbp_1 in the typical Liberty
-* (1.20 V, 25 C). The pins sit on the div4 net itself, not behind the buffer,
-* so the load also covers a netlist that hangs the flops directly on clk_div.
-Cpins   in   VSS  75.6f
+* The synthesized counter (make counter, build/counter/freq_counter.json)
+* puts these pins on clk_div: count bit 0 and the two gate synchroniser
+* flops. Each capacitor is the pin's capacitance in the typical Liberty file
+* (sg13g2_stdcell_typ_1p20V_25C.lib), and tests/test_div4_load.py checks
+* the table below against the netlist and the Liberty file.
+*   cell              pin   count   fF each
+*   sg13g2_dfrbpq_1   CLK   3       2.770
+Cpin1   in   VSS  2.770f
+Cpin2   in   VSS  2.770f
+Cpin3   in   VSS  2.770f
 
 * clk_div wire
+* The routed counter of make counter-flow has 13.2 fF of wiring from its
+* clk_div pin to these flops (pin net and clock tree nets of 6_final.spef),
+* rounded up here. The route from cml_to_cmos to the counter's pin is
+* drawn only when the macro is assembled.
 Cwire   in   VSS  15f
 
 .ends div4_load
