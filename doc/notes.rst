@@ -483,6 +483,15 @@ wiring capacitance, drops the small PMOS devices that Magic reads in each
 varactor cell, and puts the schematic's five varactors back on the core's
 nets. Three corrections are made, each for a stated reason.
 
+The drawn core, its plot and its extraction are file targets of the
+Makefile. They are made again only when one of their inputs changes: the
+layout scripts and helpers, the extraction scripts, the two schematics that
+core_extract.py reads, the kit overlay and the Python environment. A bench
+on an unchanged layout therefore starts at once. The planted fault
+bank_plate_open patches layout/vco_core.tcl in signoff's copy of the tree,
+and its build, ``make layout-draw``, draws and extracts the patched core
+again, because the patched file is newer than the copied outputs.
+
 Varactor cells
    Magic finds the following capacitance inside one varactor cell extracted
    alone: 9.98 fF between the gates, 9.73 fF and 9.64 fF from each gate to
@@ -726,15 +735,29 @@ transient with en low, the chain drew about 0.1 uA from VDD at ss_hot.
 2.3 Counter clock load
 ----------------------
 
-div4_load holds a sg13g2_buf_8 from the kit's standard-cell SPICE as the
-clock-root buffer, 75.6 fF for the clock pins of 27 flops and 15 fF of wire.
-The pin figure is the CLK capacitance of sg13g2_dfrbp_1, 2.80 fF, from the
-typical Liberty sg13g2_stdcell_typ_1p20V_25C.lib (1.20 V, 25 C). The slow and
-fast Liberty files give 2.61 fF and 3.02 fF. The pins are placed on the div4
-net itself, so the model also covers a netlist in which the flow clocks the
-flops directly from clk_div. An .ac run at 700 MHz (tt) read 103 fF in all.
-signoff inlines benches/div4_load.spice and replaces its .include of the
-standard-cell library with the one cell the deck uses.
+div4_load (``benches/div4_load.spice``) holds the clock pins that the
+synthesized counter puts on clk_div, and the clk_div wire. The counter of
+``make counter`` (``build/counter/freq_counter.json``) has three flops on
+clk_div, count bit 0 and the two gate synchroniser flops, all
+sg13g2_dfrbpq_1. Each pin is a 2.770 fF capacitor, the CLK capacitance in
+the typical Liberty file sg13g2_stdcell_typ_1p20V_25C.lib (1.20 V, 25 C).
+The slow and fast Liberty files give 2.587 fF and 2.993 fF. The clk_upper
+inverter is driven by count bit 0, not by clk_div, so it does not load div4.
+``tests/test_div4_load.py`` compares the load's cell table with the
+synthesized netlist and the Liberty file, so a change of the counter that
+moves a cell on or off clk_div fails ``make test``.
+
+The wire is 15 fF. The routed counter of ``make counter-flow`` has 13.2 fF of
+wiring from its clk_div pin to the three flops in its final SPEF (4.9 fF on
+the pin's net up to the clock-tree root, 4.6 fF and 3.8 fF on the tree's
+nets), which is rounded up. The route from cml_to_cmos to the counter's pin
+is drawn only when the macro is assembled. In that routed counter the tree
+puts a single sg13g2_buf_4 on clk_div, so div4 sees less there than the
+three flops of the synthesized netlist. The load of 23.3 fF follows the
+synthesized netlist, which the power bench's counter run also simulates.
+
+The earlier load held a sg13g2_buf_8 as a clock root and 27 flop pins
+(75.6 fF), from the counter before its redesign (chapter 4).
 
 2.4 Results
 -----------
