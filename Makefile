@@ -223,7 +223,7 @@ TYP_BENCHES := coverage swing whole power
 
 typ: all layout-draw
 	rm -rf $(TYP) && mkdir -p $(TYP)
-	for bench in $(TYP_BENCHES); do \
+	@for bench in $(TYP_BENCHES); do \
 	    ( start=$$(date +%s); \
 	      echo "typ: $$bench started at $$(date -u '+%H:%M:%S UTC'), log $(TYP)/$$bench.log"; \
 	      signoff sim $(CONFIG) $$bench --corner tt --out $(TYP)/$$bench > $(TYP)/$$bench.log 2>&1; \
@@ -233,8 +233,8 @@ typ: all layout-draw
 	done; \
 	wait; \
 	status=0; \
-	for bench in $(TYP_BENCHES); do \
-	    grep -h "^| " $(TYP)/$$bench/spec/table.md 2>/dev/null | grep -v "^| *Row\|^| *---"; \
+	@for bench in $(TYP_BENCHES); do \
+	    grep -h "^row " $(TYP)/$$bench.log; \
 	    [ "$$(cat $(TYP)/$$bench.status 2>/dev/null)" = 0 ] || { echo "typ: $$bench failed"; status=1; }; \
 	done; \
 	exit $$status
