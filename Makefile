@@ -233,7 +233,7 @@ typ: all layout-draw
 	done; \
 	wait; \
 	status=0; \
-	@for bench in $(TYP_BENCHES); do \
+	for bench in $(TYP_BENCHES); do \
 	    grep -h "^row " $(TYP)/$$bench.log; \
 	    [ "$$(cat $(TYP)/$$bench.status 2>/dev/null)" = 0 ] || { echo "typ: $$bench failed"; status=1; }; \
 	done; \
