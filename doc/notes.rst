@@ -1441,18 +1441,29 @@ ss_cold_fastpass   2.4637      124     123.18             0.82           0.049 n
 The expected count is the div4 frequency over the gated 200 ns times 200 ns.
 The div4 edge is the slowest 20% to 80% edge into the counter's clock input.
 
+With the div4 load of section 2.3, the whole bench at tt (``signoff sim
+signoff/armtank.toml whole --corner tt --out build/whole_tt``, commit
+a0ee265, 2026-12-25 20:57 UTC) read the same count of 121, a count error of
+0.764 and 2.4353 GHz, and a div4 edge of 0.021 ns against 0.040 ns.
+
 5.3 Power and the other rows
 ----------------------------
 
 The power bench makes two transistor runs at tt and 1.2 V. The macro in test
-mode at band 3 and vtune = VDD/2, with its div4 load, draws 4.869 mW over
-60 ns to 100 ns, with div4 at 607.2 MHz. The counter, synthesized onto
-sg13g2_stdcell and simulated on the kit's standard-cell SPICE, is clocked at
-that frequency through a copy of cml_to_cmos and draws 0.431 mW over 16 div4
-cycles in its counting state. The bench fails unless the lowest count bit
-toggles through that window. The total is 5.30 mW against 8.4 mW. On the
-redesigned counter (chapter 4), with only five flops on div4, the CI run of
-commit db9e2f7 read 0.298 mW for the counter and 5.167 mW in total.
+mode at band 3 and vtune = VDD/2, with its div4 load (section 2.3), draws
+4.746 mW over 60 ns to 100 ns, with div4 at 607.1 MHz. The counter,
+synthesized onto sg13g2_stdcell and simulated on the kit's standard-cell
+SPICE, is clocked at that frequency through a copy of cml_to_cmos and draws
+0.298 mW over 16 div4 cycles in its counting state. The bench fails unless
+the lowest count bit toggles through that window. The total is 5.044 mW
+against 8.4 mW. These figures come from ``signoff sim signoff/armtank.toml
+power --corner tt --out build/power_tt`` on commit a0ee265 (2026-12-25
+20:55 UTC, 7.7 minutes on a shared machine).
+
+The CI runs of this chapter loaded div4 with the clock pins of 27 flops and
+a clock-root buffer. With that load the macro drew 4.869 mW, and the total
+was 5.167 mW on the redesigned counter (CI run of commit db9e2f7) and
+5.30 mW with the nibble counter, which drew 0.431 mW.
 
 The remaining rows of the same run are given below.
 
@@ -1521,12 +1532,14 @@ counter            0.337 mW     0.322 mW     +4.7%
 total              5.080 mW     5.191 mW     -2.1%
 =================  ===========  ===========  ==========
 
-The two-run sum is 0.11 mW above the single run. The macro's part is lower
-in the single run because the power bench loads div4 with the clock pins of
-27 flops (benches/div4_load.spice), where the counter now has five flops on
-div4. The counter's part is higher because its clock is the macro's div4
-edge rather than a copy of the output stage driven from a sinusoid. div4 ran
-at 607.06 MHz in the single run and 607.2 MHz in the power bench.
+The two-run sum is 0.11 mW above the single run. The macro's part was lower
+in the single run because the power bench then loaded div4 with the clock
+pins of 27 flops and a clock-root buffer, where the synthesized counter has
+three flops on div4. With the load of section 2.3 the power bench reads
+4.746 mW for the macro (section 5.3), 0.1% above the single run. The
+counter's part is higher because its clock is the macro's div4 edge rather
+than a copy of the output stage driven from a sinusoid. div4 ran at
+607.06 MHz in the single run and 607.2 MHz in the power bench.
 
 
 6 Integration findings

@@ -178,9 +178,9 @@ def section_conditions(src):
         with edges of 75 ps to 100 ps."""), "", table(["Parameter", "Min", "Typ", "Max", "Unit"], rows), "",
         paragraph("""
         div4 drives the counter's clock input, which every testbench models as the
-        clock-root buffer (sg13g2_buf_8 from the PDK's standard-cell netlist), the
-        clock pins of 27 flops and the clk_div wire, about 100 fF in all. The counter
-        has five flops on div4, so the load is pessimistic."""), "",
+        clock pins of the three flops that the synthesized counter puts on div4
+        (2.77 fF each in the typical Liberty) and 15 fF of clk_div wire, 23.3 fF in
+        all."""), "",
         paragraph("""
         The figures are given at the corners below. The first four are the
         specification's. ss_hot_lowcap, ss_cold_lowcap and ff_cold_highcap set the MIM
