@@ -93,6 +93,17 @@ frequency):
 make typ
 ```
 
+The four benches run side by side. A line is printed as each starts and as
+it ends, with its wall time and exit status, and each bench's output goes to
+its own log and folder in build/typ (build/typ/whole.log, build/typ/whole).
+The target fails if any bench fails. From a fresh clone of commit 690e852 on
+2026-12-25, `make typ` took 527 s (8.8 minutes): 51 s to build the kit
+overlay, the Python environment, the counter and the drawn core, then swing
+103 s, coverage 202 s, whole 326 s and power 475 s. The 8-core machine was
+shared with other simulations at the time. The drawn core and its extraction
+are made again only when their inputs change, so a later `make typ` or
+`make sim` starts its benches within seconds.
+
 Run the tests and then sign-off on every configuration in `signoff/`:
 
 ```
