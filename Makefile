@@ -125,7 +125,7 @@ layout-signoff: layout-draw
 # builds with make layout-draw.
 layout-gds: $(LAYOUT)/vco_core.gds $(LAYOUT)/vco_core_layout.png
 
-layout-draw: $(LAYOUT)/vco_core.extracted.spice
+layout-draw: $(LAYOUT)/vco_core.extracted.spice $(LAYOUT)/vco_core_layout.png
 
 $(LAYOUT)/svaricap.gds: layout/svaricap.py $(KIT)
 	mkdir -p $(LAYOUT)
