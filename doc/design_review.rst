@@ -11,9 +11,10 @@ Armtank design review
 
 The plan was reviewed before design work against the customer specification
 and the locked limits, by working concrete failing cases through it by hand.
-A second reading of the plan added two cases (rows 8 and 9), and a review of
-the first landing added rows 10 to 16. Each row below gives the failing case,
-its severity, the fix taken into the design, and the bench, test or run that
+A second reading of the plan added two cases (rows 8 and 9), a review of the
+first landing added rows 10 to 16, and a review of the plan beyond the
+specification added row 17. Each row below gives the failing case, its
+severity, the fix taken into the design, and the bench, test or run that
 covers it.
 
 .. list-table::
@@ -187,6 +188,23 @@ covers it.
      - divide_core shortened to 36 ns a run, the power bench's counter run
        to 16 div4 cycles, and the configurations run side by side.
      - Per-bench and wall times of the final CI run in section 2.
+   * - 17
+     - A switched-off bank unit holds its plates at VDD, and they follow the
+       tank through 0.92 of the swing. In band 0 at vtune = VDD the bit-0
+       plate peaks at 1.681 V at ff_cold on the schematic (1.685 V at
+       ff_cold_highcap, about 1.61 V at tt), so the switch's drain-to-gate
+       and drain-to-bulk voltages exceed the 1.6 V of the kit's lv model
+       cards. The hv cards hold drain and source to bulk at 1.6 V too.
+     - high
+     - Not yet built. The off plates are to be held at about 0.65 VDD from
+       one bias line shared by the hold pull-ups, so the peaks stay near
+       1.3 V and the troughs above 0.3 V, with the band-change timing and
+       the off-state Q kept.
+     - The stress bench at every corner (worst of VGS, VGD, VGB, VDS, VDB
+       and VSB over every MOS device of the macro, the device named), with
+       its own row at most 1.6 V, and band_step and coverage rerun with the
+       plate bias. The row stands in signoff/pending until the plate bias
+       is built (design notes, section 1.4).
 
 2. CI time
 ==========
