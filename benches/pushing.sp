@@ -12,10 +12,10 @@ pushing: frequency against supply and vtune at band 3
 .param supply_step = 0.06
 .param tune = 0.6
 .param tune_step = 0.02
-.param step1 = 24n
-.param step2 = 48n
-.param step3 = 72n
-.param stop = 96n
+.param step1 = 36n
+.param step2 = 60n
+.param step3 = 84n
+.param stop = 108n
 .param edge = 1n
 
 * The supply steps from VDD - 30 mV to VDD + 30 mV at step1 and back to VDD

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves
 
 STEPS = ("supply_step", "tune_step", "step1", "step2", "step3", "stop")
-SETTLE_S = 12e-9
+WINDOW_S = 12e-9
+SETTLE_S = 10e-9
 LEAST_CYCLES = 20
 
 # A window whose halves differ by more than this share of the step's own
@@ -47,9 +48,13 @@ def run():
     if time[-1] < steps["stop"] * (1 - 1e-6):
         raise waves.WaveError(f"the run ends at {time[-1]:g} s, before {steps['stop']:g} s")
 
-    # windows start a settling time after each step
+    # each window ends at the next step, at least a settling time after the last
     edges = (0.0, steps["step1"], steps["step2"], steps["step3"], steps["stop"])
-    windows = [(start + SETTLE_S, stop) for start, stop in zip(edges, edges[1:])]
+    windows = []
+    for start, stop in zip(edges, edges[1:]):
+        if stop - WINDOW_S < start + SETTLE_S:
+            raise waves.WaveError(f"the steps at {start:g} s and {stop:g} s leave no settled window")
+        windows.append((stop - WINDOW_S, stop))
 
     pushing, supply_low, supply_high, supply_drift = gain(
         time, vdiff, windows[0], windows[1], steps["supply_step"], "supply step")

@@ -12,22 +12,22 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "pushing_post.py"
-STEPS = {"supply_step": 0.06, "tune_step": 0.02, "step1": 24e-9, "step2": 48e-9,
-         "step3": 72e-9, "stop": 96e-9}
+STEPS = {"supply_step": 0.06, "tune_step": 0.02, "step1": 36e-9, "step2": 60e-9,
+         "step3": 84e-9, "stop": 108e-9}
 BASE_HZ = 2.4e9
 
 
 def frequency(time, pushing, tuning, wobble=0.0):
     """Piecewise frequency of the bench: supply low, supply high, then vtune
     low and high at the middle supply, each step with a 1 ns ramp."""
-    supply = np.interp(time, [24e-9, 25e-9, 48e-9, 49e-9], [-0.03, 0.03, 0.03, 0.0])
-    tune = np.interp(time, [48e-9, 49e-9, 72e-9, 73e-9], [0.0, -0.01, -0.01, 0.01])
+    supply = np.interp(time, [36e-9, 37e-9, 60e-9, 61e-9], [-0.03, 0.03, 0.03, 0.0])
+    tune = np.interp(time, [60e-9, 61e-9, 84e-9, 85e-9], [0.0, -0.01, -0.01, 0.01])
     ramp = wobble * (time % 24e-9) / 24e-9
     return BASE_HZ + pushing * supply + tuning * tune + ramp
 
 
 def write_run(folder, pushing=-100e6, tuning=400e6, wobble=0.0, steps=STEPS):
-    time = np.arange(0.0, 96e-9 + 1e-15, 2e-12)
+    time = np.arange(0.0, 108e-9 + 1e-15, 2e-12)
     phase = 2 * np.pi * np.cumsum(frequency(time, pushing, tuning, wobble)) * 2e-12
     vdiff = 0.5 * np.sin(phase)
     with open(folder / "pushing.txt", "w") as handle:
@@ -97,6 +97,11 @@ def test_missing_table_fails(tmp_path):
 
 def test_missing_step_fails(tmp_path):
     write_run(tmp_path, steps={name: value for name, value in STEPS.items() if name != "step3"})
+    assert_fails(tmp_path)
+
+
+def test_steps_without_settled_window_fail(tmp_path):
+    write_run(tmp_path, steps=dict(STEPS, step2=42e-9))
     assert_fails(tmp_path)
 
 
