@@ -35,6 +35,8 @@ Xload   div4 vdd 0 div4_load
 * differential kick at 0.1 ns starts each run.
 Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
 
+* interp writes the output on the 2 ps grid of tran, which keeps each raw
+* file at a fixed size (about 60 MB)
 .option method=gear reltol=1e-4 interp
 .csparam vddc = {vdd}
 
