@@ -360,12 +360,25 @@ Gate resistance
    extraction sees. Fix: 25 um fingers contacted at both ends, 1.1% of the
    period at the worst-case sheet resistance.
 
+Device voltages
+   Cause: a switched-off bank unit holds its plates at VDD through the hold
+   pull-ups, and the plates follow the tank. In band 0 at vtune = VDD the
+   stress bench reads 1.750 V from drain to bulk of the bit-2 switch at
+   ff_cold_highcap and 1.632 V at tt on the extracted core, against the
+   1.6 V of the kit's lv model cards (section 5.7). Fix: not yet built. The
+   off plates are to be held at about 0.65 VDD from one bias line shared by
+   the hold pull-ups, and the stress row stands in signoff/pending until
+   then.
+
 1.5 Open items
 --------------
 
 The loop gain at rest at ss_hot is 2.3 against the target of 2.5, because the
 tail mirror loses 12% at 0.25 V against its diode. A longer tail device would
 mend it at the cost of gate settling time.
+
+The off plates of the bank exceed the kit's 1.6 V device limit in band 0
+(section 1.4, Device voltages).
 
 
 1.6 Layout
@@ -1505,6 +1518,85 @@ div4. The counter's part is higher because its clock is the macro's div4
 edge rather than a copy of the output stage driven from a sinusoid. div4 ran
 at 607.06 MHz in the single run and 607.2 MHz in the power bench.
 
+
+5.7 Device voltages
+-------------------
+
+The stress bench (``benches/stress.sp``) runs the macro with the loads of
+the swing bench at band 0 and at band 7, vtune = VDD, for 25 ns each, through
+start-up into steady oscillation. ``benches/stress_post.py`` reads every
+sg13_lv and sg13_hv MOS device under the macro from ngspice's expanded
+netlist of the same run, so the core is judged on its extraction, and takes
+the peak of VGS, VGD, VGB, VDS, VDB and VSB of each over both runs. The
+limits are those of the kit's model cards (1.6 V on every pair of an lv
+device, and on drain and source to bulk of an hv device, 3.0 V on the other
+hv pairs). The macro holds no hv MOS device, and the varactor cells
+(sg13_hv_svaricap) are not MOS cards and are not judged. The figure is
+``stress.worst_v``, held at 1.6 V by the own row stress at every corner.
+
+``signoff sim signoff/armtank.toml stress -j 2`` on commit 2314802
+(2026-12-25 21:03 UTC) read the figures below. The worst device is the
+bit-2 switch (xdut.xcore.x8) at every corner, its plate against its grounded
+bulk, in band 0.
+
+=================  ==========  ==========  ================  ==========
+Corner             band 0      band 7      devices over      run time
+=================  ==========  ==========  ================  ==========
+tt                 1.632 V     1.240 V     15                40 s
+ss_hot             1.527 V     1.180 V     0                 41 s
+ss_cold            1.631 V     1.242 V     15                38 s
+ff_cold            1.741 V     1.314 V     15                38 s
+ss_hot_lowcap      1.519 V     1.180 V     0                 46 s
+ss_cold_lowcap     1.621 V     1.257 V     8                 43 s
+ff_cold_highcap    1.750 V     1.311 V     15                45 s
+ss_cold_fastpass   1.620 V     1.267 V     7                 44 s
+=================  ==========  ==========  ================  ==========
+
+The 15 devices over the limit at ff_cold_highcap are the three bank
+switches, the six plate pull-downs (drain to source) and the six hold
+pull-ups (gate to plate). Every other device stays at or below 1.393 V
+(gate to bulk of the first prescaler latch's clock pair). The plate peaks 2
+to 4 ns after the start, when the swing first reaches full amplitude while
+the plates still sit at VDD, and falls slowly after (1.655 V in the last
+3 ns at ff_cold_highcap). The fix is not yet built (section 1.4, Device voltages),
+so the row stands in signoff/pending. Each run writes two raw files of about
+60 MB, because every node voltage is saved.
+
+5.8 Supply pushing
+------------------
+
+The pushing bench (``benches/pushing.sp``, in ``benches/datasheet.toml``)
+holds the macro at band 3 with vtune at 0.6 V through 1 kOhm, and drives en
+and the band bits from the supply through 100 Ohm, as logic on VDD would.
+The supply is a real step. It rises from VDD - 30 mV to VDD + 30 mV with a
+1 ns edge at 36 ns and returns to VDD at 60 ns, and vtune then steps from
+0.59 V to 0.61 V with a 1 ns edge at 84 ns. Each frequency is the mean over
+the last 12 ns before the next step (at least 28 cycles), and
+``benches/pushing_post.py`` fails when the two halves of a window differ by
+more than a tenth of the step's change. The start at ff_cold settles
+slowly (the frequency still fell by 0.8 MHz from 12 ns to 24 ns in the
+bench's first run, commit c841cd8), so the first window begins 24 ns after
+the start. The pushing is the change over
+the supply step, and the varactor gain the change over the vtune step in
+the same run.
+
+``signoff sim benches/datasheet.toml pushing --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`` on commit 8979c6e (2026-12-25 21:00 UTC,
+about 85 s a run) read the figures below on the extracted core.
+
+=========  ============  ==============  ======  ===========  ==========
+Corner     Pushing       Varactor gain   Ratio   Frequency    Drift
+=========  ============  ==============  ======  ===========  ==========
+tt         -104.7 MHz/V  204.3 MHz/V     -0.51   2.4352 GHz   0.038 MHz
+ss_hot     -98.7 MHz/V   203.8 MHz/V     -0.48   2.4789 GHz   0.037 MHz
+ss_cold    -164.6 MHz/V  196.4 MHz/V     -0.84   2.4298 GHz   0.041 MHz
+ff_cold    -112.6 MHz/V  199.8 MHz/V     -0.56   2.3632 GHz   0.104 MHz
+=========  ============  ==============  ======  ===========  ==========
+
+The ratio is the pushing over the varactor gain, so at ss_cold a supply
+ripple moves the frequency as much as 0.84 of the same ripple on vtune. The
+frequency is the mean of the two vtune windows at VDD, and the drift the
+largest change between the halves of a window.
 
 6 Integration findings
 ======================
