@@ -1518,7 +1518,6 @@ div4. The counter's part is higher because its clock is the macro's div4
 edge rather than a copy of the output stage driven from a sinusoid. div4 ran
 at 607.06 MHz in the single run and 607.2 MHz in the power bench.
 
-
 5.7 Device voltages
 -------------------
 
@@ -1532,7 +1531,8 @@ limits are those of the kit's model cards (1.6 V on every pair of an lv
 device, and on drain and source to bulk of an hv device, 3.0 V on the other
 hv pairs). The macro holds no hv MOS device, and the varactor cells
 (sg13_hv_svaricap) are not MOS cards and are not judged. The figure is
-``stress.worst_v``, held at 1.6 V by the own row stress at every corner.
+``stress.worst_v``, which the own row stress holds at most 1.6 V at every
+corner.
 
 ``signoff sim signoff/armtank.toml stress -j 2`` on commit 2314802
 (2026-12-25 21:03 UTC) read the figures below. The worst device is the
@@ -1558,9 +1558,9 @@ pull-ups (gate to plate). Every other device stays at or below 1.393 V
 (gate to bulk of the first prescaler latch's clock pair). The plate peaks 2
 to 4 ns after the start, when the swing first reaches full amplitude while
 the plates still sit at VDD, and falls slowly after (1.655 V in the last
-3 ns at ff_cold_highcap). The fix is not yet built (section 1.4, Device voltages),
-so the row stands in signoff/pending. Each run writes two raw files of about
-60 MB, because every node voltage is saved.
+3 ns at ff_cold_highcap). The fix is not yet built (section 1.4, Device
+voltages), so the row stands in signoff/pending. Each run writes two raw
+files of about 60 MB, because every node voltage is saved.
 
 5.8 Supply pushing
 ------------------
@@ -1576,9 +1576,8 @@ the last 12 ns before the next step (at least 28 cycles), and
 more than a tenth of the step's change. The start at ff_cold settles
 slowly (the frequency still fell by 0.8 MHz from 12 ns to 24 ns in the
 bench's first run, commit c841cd8), so the first window begins 24 ns after
-the start. The pushing is the change over
-the supply step, and the varactor gain the change over the vtune step in
-the same run.
+the start. The pushing is the change over the supply step, and the varactor
+gain the change over the vtune step in the same run.
 
 ``signoff sim benches/datasheet.toml pushing --corner
 tt,ss_hot,ss_cold,ff_cold -j 2`` on commit 8979c6e (2026-12-25 21:00 UTC,
@@ -1597,6 +1596,7 @@ The ratio is the pushing over the varactor gain, so at ss_cold a supply
 ripple moves the frequency as much as 0.84 of the same ripple on vtune. The
 frequency is the mean of the two vtune windows at VDD, and the drift the
 largest change between the halves of a window.
+
 
 6 Integration findings
 ======================
