@@ -367,8 +367,8 @@ datasheet: all layout-draw
 	run core signoff run -j $$half signoff/vco_core.toml --out $(DATASHEET)/core & core=$$!; \
 	wait $$typical; typical=$$?; wait $$core; core=$$?; \
 	test $$typical = 0 -a $$core = 0 && \
-	run extra signoff sim -j $(DATASHEET_JOBS) $(DATASHEET_CONFIG) tuning startup_wave --out $(DATASHEET)/extra && \
-	run rows signoff sim -j $(DATASHEET_JOBS) $(CONFIG) coverage swing startup whole band_step power noise \
+	run extra signoff sim -j $(DATASHEET_JOBS) $(DATASHEET_CONFIG) tuning startup_wave pushing --out $(DATASHEET)/extra && \
+	run rows signoff sim -j $(DATASHEET_JOBS) $(CONFIG) coverage swing startup whole band_step power noise stress \
 	    --out $(DATASHEET)/rows && \
 	run model signoff sim -j 1 $(CONFIG) model --corner tt --out $(DATASHEET)/model
 	PYTHONPATH=doc $(PYTHON) -m datasheet --runs $(DATASHEET) --out doc

@@ -145,6 +145,33 @@ def test_garbled_figures_fail(tmp_path, text):
         runs.read_figures(write(tmp_path / "run.log", text))
 
 
+STRESS_POST = """band0_worst_v = 1.52
+95 MOS devices under xdut, bands 0, 7
+xdut.xcore.x8 (sg13_lv_nmos) VDB band 0: 1.5201 V, within the 1.6 V limit
+xdut.xcore.x45 (sg13_lv_nmos) VDS band 7: 1.3100 V, within the 1.6 V limit
+worst_v = 1.5201
+"""
+
+
+def stress_run(tmp_path, text):
+    folder = tmp_path / "spec" / "stress" / "tt"
+    folder.mkdir(parents=True)
+    write(folder / "post.log", text)
+    return types.SimpleNamespace(folder=str(tmp_path))
+
+
+def test_stress_worst_device_read(tmp_path):
+    worst = runs.read_stress_worst(stress_run(tmp_path, STRESS_POST), "tt")
+    assert (worst["device"], worst["pair"], worst["band"]) == ("xdut.xcore.x8", "VDB", "0")
+    assert math.isclose(worst["volts"], 1.5201) and math.isclose(worst["limit"], 1.6)
+
+
+@pytest.mark.parametrize("text", ["worst_v = 1.52\n", "xdut.x8 (sg13_lv_nmos) VDB band 0: 1.52 Volt\n"])
+def test_stress_without_a_device_line_fails(tmp_path, text):
+    with pytest.raises(runs.DatasheetError):
+        runs.read_stress_worst(stress_run(tmp_path, text), "tt")
+
+
 def test_tuning_band_short_of_points_fails(tmp_path):
     folder = tmp_path / "spec" / "tuning"
     for band in range(8):

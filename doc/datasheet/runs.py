@@ -205,6 +205,20 @@ def run_figures(run, bench, corner, names):
     return {name: figures[name] for name in names}
 
 
+STRESS_LINE = re.compile(r"(?P<device>\S+) \((?P<cell>sg13_\w+)\) (?P<pair>V[GDS][SDB]) band (?P<band>\d): "
+                         r"(?P<volts>[\d.]+) V, (?P<state>over|within) the (?P<limit>[\d.]+) V limit")
+
+
+def read_stress_worst(run, corner):
+    """The first device that the stress bench's post script names, its worst."""
+    path = os.path.join(run.folder, "spec", "stress", corner, "post.log")
+    for line in read_text(path).splitlines():
+        match = STRESS_LINE.fullmatch(line.strip())
+        if match:
+            return {**match.groupdict(), "volts": float(match["volts"]), "limit": float(match["limit"])}
+    raise DatasheetError(f"{path}: no device line")
+
+
 def run_corners(run, bench):
     folder = os.path.join(run.folder, "spec", bench)
     if not os.path.isdir(folder):

@@ -7,8 +7,8 @@ import textwrap
 
 from .runs import (
     DatasheetError, REFERENCE_HZ, SCREEN_BANDS, SCREEN_TUNE_POINT, TUNING_POINTS, WINDOW_CYCLES,
-    expected_count, limit_text, margin_pct, model_frequency_hz, number, recorded_row, run_figures,
-    screen_ratio, stamp_text, unit_text)
+    expected_count, limit_text, margin_pct, model_frequency_hz, number, read_stress_worst, recorded_row,
+    run_figures, screen_ratio, stamp_text, unit_text)
 
 
 def table(header, rows):
@@ -50,6 +50,7 @@ PARAMETERS = {
     "count": "Count error, window 4",
     "power": "Supply power in test mode",
     "band_step": "Band change settling",
+    "stress": "Worst device voltage",
     "phase_noise": "Phase noise at 1 MHz (estimate)",
 }
 
@@ -195,7 +196,7 @@ def section_electrical(src):
     rows = []
     typical_runs = set()
     for name in ("coverage_low", "coverage_high", "swing", "startup", "divide_core", "divide_drive",
-                 "function_typical", "count", "power", "band_step", "phase_noise"):
+                 "function_typical", "count", "power", "band_step", "stress", "phase_noise"):
         if name in RECORDED_ROWS:
             rows.append(recorded_electrical_row(name, specs[name], src.recorded))
             continue
@@ -206,14 +207,16 @@ def section_electrical(src):
             typical_runs.add(name)
         rows.append(row)
     text = [heading("4 Electrical characteristics", "="), "", paragraph(f"""
-        The specification's rows are given below with the figure at tt and the worst
-        figure over the row's corners. Swing and start-up are rows at one corner
+        The specification's rows and the project's own rows on band change and device
+        voltage are given below with the figure at tt and the worst figure over the
+        row's corners. Swing and start-up are rows at one corner
         each, so their figures at tt come from run R2. The prescaler rows were not
         simulated again and are those of run C1, in which the prescaler chain was on
         its schematic and the core on its extraction. The model's row is given in
         section 6 and the counter's rows in section 5."""), "",
         table(["Parameter", "Limit", "Typical", "Worst", "Worst at", "Netlist", "Run", "Status"], rows), ""]
-    text += [coverage_text(src), swing_text(src), power_text(src), noise_text(src), band_step_text(src)]
+    text += [coverage_text(src), swing_text(src), power_text(src), noise_text(src), band_step_text(src),
+             stress_text(src), pushing_text(src)]
     return "\n".join(text)
 
 
@@ -317,6 +320,44 @@ def band_step_text(src):
         while the tank oscillates at vtune = VDD/2 and times the change until the
         frequency, averaged over four cycles, stays within 0.1% of its final value
         (run R1)."""), "", table(["Corner", "Band 0 to 7", "Band 7 to 0"], rows), ""])
+
+
+def stress_text(src):
+    limit = src.specs["stress"]["max"]
+    stress = src.per_corner(src.rows, "stress", ["band0_worst_v", "band7_worst_v"])
+    rows = []
+    for corner, figures in stress.items():
+        worst = read_stress_worst(src.rows, corner)
+        rows.append([corner, f"{figures['band0_worst_v']:.3f} V", f"{figures['band7_worst_v']:.3f} V",
+                     f"{worst['device']} ({worst['cell']}), {worst['pair']}, band {worst['band']}"])
+    return "\n".join([heading("4.6 Device voltages", "-"), "", paragraph(f"""
+        The PDK's MOS model cards give every sg13_lv device a safe operating area of
+        {limit:g} V on each of VGS, VGD, VGB, VDS, VDB and VSB, and signoff does not
+        check voltages across devices. The stress run holds the macro with its loads
+        in band 0 and band 7 at vtune = VDD, where the swing is largest, through
+        start-up into steady oscillation, and takes the peak of the six voltages of
+        every MOS device of the macro from the expanded netlist of the same run
+        (run R1). The project's own row holds the worst at {limit:g} V at every corner.
+        The worst of each band and the device that sets it are given below, with the
+        extracted core's device names."""), "",
+        table(["Corner", "Band 0", "Band 7", "Worst device"], rows), ""])
+
+
+def pushing_text(src):
+    pushing = src.per_corner(src.extra, "pushing",
+                             ["freq_ghz", "pushing_mhz_v", "tuning_mhz_v", "pushing_ratio"])
+    rows = [[corner, f"{figures['freq_ghz']:.4f} GHz", f"{figures['pushing_mhz_v']:.1f} MHz/V",
+             f"{figures['tuning_mhz_v']:.1f} MHz/V", f"{figures['pushing_ratio']:.2f}"]
+            for corner, figures in pushing.items()]
+    return "\n".join([heading("4.7 Supply pushing", "-"), "", paragraph("""
+        The frequency moves with the supply, which sets how much noise and ripple
+        the SoC's regulator may leave on VDD. The pushing run holds band 3 at
+        vtune = 0.6 V, with en and the band bits driven from the same supply, and
+        steps VDD by 60 mV with a 1 ns edge while the tank oscillates. vtune is then
+        stepped by 20 mV in the same run, which gives the varactor gain that the
+        pushing should be compared with. Each frequency is the mean over 12 ns
+        before the next step (run R3)."""), "",
+        table(["Corner", "Frequency", "Pushing", "Varactor gain", "Ratio"], rows), ""])
 
 
 def section_test_mode(src):
