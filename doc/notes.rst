@@ -53,24 +53,33 @@ tail_mirror    PMOS diode, tail, ipre branch           40, 500 and 10 um / 0.3 u
 tail_mirror    enable switch, gate pull-up             8 um and 1 um / 0.13 um
 cap_bank       unit: two MIM squares, switch           14 um x 14 um, 48 um / 0.13 um
 cap_bank       plate pull-downs, a unit                1 um / 0.13 um
-cap_bank       plate hold pull-ups                     0.5 um / 2 um
-cap_bank       timed pull-up pair, a unit              4 um / 0.13 um, two in series
-cap_bank       pull-up timer, a bit                    rppd 0.5 um x 60 um, MIM 10 um x 10 um
+cap_bank       plate hold pull-ups, from vb            0.5 um / 1.5 um
+cap_bank       plate chargers, NMOS, a unit            4 um / 0.13 um, 2 um fingers
+cap_bank       charger timer, a bit                    rppd 0.5 um x 60 um, MIM 10 um x 10 um
+cap_bank       charger gate, a bit                     PMOS 1 um, two NMOS 0.5 um, all 0.13 um
+cap_bank       bias line vb                            rppd 0.5 um x 17 um and x 40 um, NMOS 5 um / 5 um
 varactor_pair  five sg13_hv_svaricap cells             w 9.74 um, l 0.8 um, Nx 10
 coil           synthesized spiral, L=1.87n target      1.867 nH, Q 10.18 at 2.4 GHz
 =============  ======================================  ======================================
 
-The bank holds the plates of a switched-off unit at VDD through small PMOS
-pull-ups, and the plates of a switched-on unit at VSS. The reverse bias cuts
-the switch junction capacitance and keeps the tank swing from forward-biasing
-the junctions. A band change must settle within 20 ns (section 1.3.4), so the
+The bank holds the plates of a switched-off unit on a bias line vb at
+0.70 VDD through small PMOS pull-ups, and the plates of a switched-on unit at
+VSS. The plates of an off unit follow the tank through about 0.92 of its
+swing, so vb is chosen to keep their peaks under the kit's 1.6 V device
+limits and their troughs above 0.3 V, where the switch stays off and its
+junctions reverse-biased (section 1.4, device voltages). vb comes from an
+rppd divider (17 um over 40 um, 40 uA at 1.2 V, 6.2 kOhm source resistance)
+with a 0.4 pF NMOS capacitor against the ripple that the hold pull-ups
+rectify. A band change must settle within 20 ns (section 1.3.4), so the
 plates are moved by stronger devices than the ones that hold them. The
 pull-downs are strong, because they conduct only while the switch beside them
 conducts and add nothing to the tank loss. A pull-up must stay weak in the off
-state, where it ties the plate to VDD, so a falling bit charges its plates
-through a PMOS pair in series. One PMOS of the pair is gated by the bit and
-the other by an RC-delayed inverse of the bit. The pair conducts for about
-5 ns after the bit falls and is off in both steady states.
+state, where it loads the plate, so a falling bit charges its plates through
+an NMOS follower from VDD on each plate. The follower's gate w is driven high
+only while the bit is low and an RC-delayed inverse of the bit (d) is still
+low, that is for about 3 ns after the bit falls. The follower stops by
+itself about one threshold under VDD, close to vb, and is off in both steady
+states, so the plates are never driven to VDD.
 
 1.2 Sizing
 ----------
@@ -290,8 +299,9 @@ four cycles (1.8 ns). Both directions run, band 0 to 7 (up) and 7 to 0
 (down). The own row band_step holds the slower of the two to 20 ns at every
 corner. The figures below are from ``make sim BENCH=band_step CORNER=...`` on
 the schematic with the first timed pull-up pair (2 um a unit). Chapter 7
-gives the crossing that made it 4 um, and chapter 5 the figures of the final
-bank on the drawn core.
+gives the crossing that made it 4 um, and chapter 5 the figures of that bank
+on the drawn core. Section 1.4.1 gives the present bank, with its plates on
+vb and NMOS chargers, on the drawn core.
 
 =================  ===========  =============  ================================
 Corner             up           down           source
@@ -351,7 +361,18 @@ Band change at slow cold with fast passives
    and slow cold PMOS left the plates short of VDD when it ended, so band 7
    to 0 settled in 20.30 ns at ss, 1.14 V, -40 C (make crossings). Fix: the
    timed pull-up pair doubled to 4 um a unit, 3.68 ns there; the case is a
-   corner of the sign-off configuration.
+   corner of the sign-off configuration. The pair has since given way to
+   the NMOS chargers of the next entry, 8.19 ns there on the drawn core.
+
+Device voltages in the bank
+   Cause: the plates of a switched-off unit sat at VDD and follow the tank
+   through about 0.92 of its swing, so in band 0 at vtune = VDD they peaked
+   at 1.69 V at ff_cold. The switch's drain-to-gate and drain-to-bulk
+   voltages, and those of the pull-downs and hold pull-ups beside it, went
+   over the 1.6 V limits of the kit's sg13_lv cards. Fix: the off plates sit
+   on the bias line vb at 0.70 VDD, and the timed PMOS pair that charged
+   them to VDD was replaced by an NMOS follower on each plate, which stops
+   by itself near vb (section 1.4.1).
 
 Gate resistance
    Cause: the NMOS pair's 50 um fingers, contacted at one end, carry about
@@ -359,6 +380,83 @@ Gate resistance
    2.6 GHz as RC), which neither the kit model nor a capacitance-only
    extraction sees. Fix: 25 um fingers contacted at both ends, 1.1% of the
    period at the worst-case sheet resistance.
+
+1.4.1 Bank device voltages
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The voltages were read by a deck outside the benches (the coverage bench's
+macro and loads, band 0, vtune = VDD, 20 ns transient with the kick of the
+benches), which takes the six terminal voltages of every MOS device of
+vco_core over 14 ns to 20 ns and reports the worst. The plates of an off unit
+sit 0.08 V (ff_cold) to 0.13 V (ss_cold) under vb on average, because the hold
+pull-ups conduct more while the plate is the higher terminal and rectify the
+swing into vb. The
+figures are given below (worst device and terminal pair, bit-0 plate range).
+
+================================  ================  ================  ==============================
+Netlist                           Corner            bit-0 plate       worst device voltage
+================================  ================  ================  ==============================
+schematic, plates at VDD          ff_cold           0.70 to 1.69 V    1.692 V, bit-0 switch VDB
+schematic, plates at VDD          ff_cold_highcap   0.68 to 1.70 V    1.699 V, bit-0 switch VDB
+schematic, vb                     ff_cold           0.43 to 1.44 V    1.505 V, bit-2 switch VDB
+schematic, vb                     ff_cold_highcap   0.44 to 1.46 V    1.518 V, bit-2 switch VDB
+schematic, vb                     ss_cold           0.30 to 1.29 V    1.342 V, bit-2 switch VDB
+extracted, vb                     ff_cold           0.52 to 1.42 V    1.424 V, bit-2 switch VDB
+extracted, vb                     ff_cold_highcap   0.48 to 1.39 V    1.438 V, bit-2 switch VDB
+extracted, vb                     ss_cold           0.35 to 1.27 V    1.288 V, bit-2 switch VDB
+================================  ================  ================  ==============================
+
+On the extracted core at ff_cold_highcap the bit-0 switch sees VGS and VGD
+from -1.385 V to -0.460 V, VGB from -0.013 V to 0.018 V, VDS within
++-0.859 V, and VDB and VSB from 0.476 V to 1.389 V. Its gate stays at least
+0.46 V under both plates, so it is off, and its junctions stay reverse-biased.
+Every other device of vco_core stays under the bank's figures (the pairs reach
+1.07 V).
+
+The off-state capacitance and Q of the bank were taken from an .ac run of
+cap_bank alone at 2.6 GHz with both tank nodes at 0.5 V (schematic), as given
+below. The longer hold pull-up (1.5 um against 2 um) keeps the off-state Q
+above the bank's former figure at a lower source voltage. The switch is
+unchanged, and so are the on-state figures.
+
+==================  ===============  ===============  ===============
+Band, figure        tt               ss_hot           ff_cold
+==================  ===============  ===============  ===============
+0, C at VDD         91.9 fF          94.5 fF          89.4 fF
+0, C at vb          95.5 fF          97.8 fF          93.1 fF
+0, Q at VDD         56.0             72.7             42.5
+0, Q at vb          82.2             116.1            57.0
+7, Q (both)         30.9             22.2             40.7
+==================  ===============  ===============  ===============
+
+The band_step bench on the extracted core (``signoff sim
+signoff/armtank.toml band_step --corner ... -j 3``, 2026-12-25) settles
+within the times below. The plates now start a band change from VSS and end
+near vb, so the NMOS followers and the hold pull-ups leave them about 0.1 V
+from their final level, which moves the frequency by less than 0.05%.
+
+=================  ===========  ===========
+Corner             up           down
+=================  ===========  ===========
+tt                 6.41 ns      7.08 ns
+ss_hot             5.78 ns      3.98 ns
+ss_cold            7.75 ns      8.76 ns
+ff_cold            6.00 ns      9.10 ns
+ss_hot_lowcap      5.56 ns      2.64 ns
+ss_cold_lowcap     7.06 ns      8.58 ns
+ff_cold_highcap    6.66 ns      10.01 ns
+ss_cold_fastpass   7.05 ns      8.19 ns
+=================  ===========  ===========
+
+``make layout`` on the same core gave zero DRC errors, an LVS match of 75
+devices and 11 ports, the planted bank_plate_open fault caught by LVS,
+core_amplitude 565.5 mV at ss_hot (791.4 mV at ff_cold), LU.b at 13.91 um
+and a swing at tt of 670.8 mV extracted against 678.9 mV on the schematic.
+On the extracted core, `signoff sim` then read coverage_high 2.6407 GHz at
+ff_cold_highcap (2.6460 GHz with the plates at VDD), coverage_low 2.2289 GHz
+at ss_hot_lowcap (unchanged, since band 7 has every unit on), swing
+565.5 mV at ss_hot and startup 10.14 ns at ss_cold. The lower reverse bias of
+the off switches costs 0.2% at the high end.
 
 1.5 Open items
 --------------
@@ -391,9 +489,10 @@ PMOS pair                   36 to 54          7 x ABBA, n-well and ring on tail
 tail mirror, PMOS row       13 to 31          diode, tail, ipre branch, enable pull-up
 tail mirror, NMOS row       2 to 10           iref diode, 1:4 pre-mirror, enable switch
 cap bank, bit 2             -30 to 2          4 units a side, 2 x 2
+bias line vb                -32 to -21        rppd divider and NMOS capacitor, |x| under 22 um
 cap bank, bit 1             -46 to -31        2 units a side
 cap bank, bit 0             -62 to -47        1 unit a side
-bank timers                 -101 to -65       inverter, rppd and MIM for each bit
+bank timers                 -101 to -64       inverter, rppd, MIM and charger gate for each bit
 ==========================  ================  ==========================================
 
 The ports are labelled on metal in the top cell, as listed below.
@@ -413,9 +512,9 @@ VSS     Metal4       bottom edge
 ======  ===========  ====================================
 
 VDD and VSS run up the bank on 1.5 um Metal4 lines at x = +26.5 um and
--26.5 um. The NMOS pair reaches VSS on two 2 um Metal5 lines down to the
-mirror row. Every N+ area outside a well lies within 17.4 um of a substrate
-tie (rule LU.b, 20 um).
+-26.5 um, and vb on a 0.4 um Metal4 line at x = +20.5 um. The NMOS pair
+reaches VSS on two 2 um Metal5 lines down to the mirror row. Every N+ area
+outside a well lies within 13.9 um of a substrate tie (rule LU.b, 20 um).
 
 1.6.2 Matching
 ~~~~~~~~~~~~~~
@@ -432,9 +531,9 @@ terminals on one rail.
 The bank is drawn one row a bit. The switch of each bit is on the axis and is
 split into two mirrored halves whose columns alternate between the plates,
 so bp and bn get equal junction areas. The outp plates are on the left and
-the outn plates on the right, and every pull-down, hold pull-up and timed
-pull-up pair has its mirror image. The n-well of the pull-ups is tied on the
-axis.
+the outn plates on the right, and every pull-down, hold pull-up and plate
+charger has its mirror image. The chargers sit beside the axis, and each hold
+pull-up has an n-well and tie of its own outside them.
 
 1.6.3 Tank wiring
 ~~~~~~~~~~~~~~~~~
@@ -526,7 +625,7 @@ to vtune                   54.6 fF         5.9 fF
 to the bank plates         11.0 fF         11.0 fF
 total                      326.2 fF        218.6 fF
 total of outn              322.4 fF        215.1 fF
-core, all nets             1094.0 fF       899.1 fF
+core, all nets             1158.0 fF       953.0 fF
 =========================  ==============  ==============
 
 In the off state the plates of a unit couple through the switch columns by
@@ -536,8 +635,9 @@ In the off state the plates of a unit couple through the switch columns by
 ~~~~~~~~~~~~~
 
 Sign-off of the drawn core (`signoff run signoff/vco_core.toml`) gives zero
-DRC errors, an LVS match of 69 devices and 11 ports, and the own row
-core_amplitude on the extracted netlist given below. These figures and the
+DRC errors, an LVS match of 69 devices and 11 ports (75 devices since the
+bias line of section 1.4.1), and the own row core_amplitude on the extracted
+netlist given below. These figures and the
 band shifts below were made with the 1.923 nH coil and the first timed
 pull-up pair; chapter 5 gives the final core with the 1.867 nH coil
 (core_amplitude 670.9 mV at tt, 565.5 mV at ss_hot, 791.7 mV at ff_cold).
@@ -633,7 +733,7 @@ The checks, their limits and the figures of the final core are given below.
 =========================  ==================  ==========  =========  ========  ==========
 Rule                       Layers              Wider than  Run above  Limit     Core
 =========================  ==================  ==========  =========  ========  ==========
-LU.b                       Activ, pSD, NWell   \-          \-         20 um     17.42 um
+LU.b                       Activ, pSD, NWell   \-          \-         20 um     13.91 um
 M1 wide space              Metal1              0.30 um     1 um       0.22 um   0.32 um
 Mn wide space              Metal2 to Metal5    0.39 um     1 um       0.24 um   0.30 um
 Mn very wide space         Metal1 to Metal5    10 um       10 um      0.60 um   1.00 um
