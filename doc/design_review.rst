@@ -196,15 +196,16 @@ covers it.
        and drain-to-bulk voltages exceed the 1.6 V of the kit's lv model
        cards. The hv cards hold drain and source to bulk at 1.6 V too.
      - high
-     - Not yet built. The off plates are to be held at about 0.65 VDD from
-       one bias line shared by the hold pull-ups, so the peaks stay near
-       1.3 V and the troughs above 0.3 V, with the band-change timing and
-       the off-state Q kept.
+     - The off plates are held on a bias line at 0.70 VDD (an rppd divider
+       inside the bank) through the hold pull-ups, and a timed NMOS
+       follower from VDD charges them after a band change and stops by
+       itself near the line, so they are never driven to VDD. The off-state
+       Q rose and band_step stays under 20 ns at every corner (design notes,
+       section 1.4.1).
      - The stress bench at every corner (worst of VGS, VGD, VGB, VDS, VDB
        and VSB over every MOS device of the macro, the device named), with
        its own row at most 1.6 V, and band_step and coverage rerun with the
-       plate bias. The row stands in signoff/pending until the plate bias
-       is built (design notes, section 1.4).
+       plate bias (design notes, sections 1.4.1 and 5.7).
 
 2. CI time
 ==========
