@@ -20,7 +20,9 @@ feeds its diode. The figures of sections 1.2 to 1.3 are from the schematic
 vco_core (60 fF a tank node, 50 fF on tail) and the first coil model
 (1.923 nH, Q 9.98 at 2.4 GHz and 27 C, Q 8.23 at 85 C). Section 1.6 gives the
 drawn core, whose extraction replaced the estimate and moved the coil to
-1.867 nH. The sizing runs loaded each tank node with 40 fF standing for
+1.867 nH, and section 1.6.9 the larger bank and smaller varactor that widen
+the coverage margin. The sizing runs loaded each tank node with 40 fF
+standing for
 the prescaler input, which section 2.4 measured at 38.5 fF. The coverage,
 swing and startup benches now load the tank with the prescaler chain itself
 and div4 with the counter's clock input; chapter 5 gives their figures.
@@ -51,14 +53,14 @@ cross_pair     PMOS pair, n-well on tail               280 um / 0.13 um, 28 fing
 tail_mirror    iref diode, pre-mirror                  4 um and 16 um / 1 um
 tail_mirror    PMOS diode, tail, ipre branch           40, 500 and 10 um / 0.3 um
 tail_mirror    enable switch, gate pull-up             8 um and 1 um / 0.13 um
-cap_bank       unit: two MIM squares, switch           14 um x 14 um, 48 um / 0.13 um
+cap_bank       unit: two MIM plates, switch            18 um x 14 um, 61.76 um / 0.13 um
 cap_bank       plate pull-downs, a unit                1 um / 0.13 um
 cap_bank       plate hold pull-ups, from vb            0.5 um / 1.5 um
 cap_bank       plate chargers, NMOS, a unit            4 um / 0.13 um, 2 um fingers
 cap_bank       charger timer, a bit                    rppd 0.5 um x 60 um, MIM 10 um x 10 um
 cap_bank       charger gate, a bit                     PMOS 1 um, two NMOS 0.5 um, all 0.13 um
 cap_bank       bias line vb                            rppd 0.5 um x 17 um and x 40 um, NMOS 5 um / 5 um
-varactor_pair  five sg13_hv_svaricap cells             w 9.74 um, l 0.8 um, Nx 10
+varactor_pair  four sg13_hv_svaricap cells             w 9.74 um, l 0.8 um, Nx 10
 coil           synthesized spiral, L=1.87n target      1.867 nH, Q 10.18 at 2.4 GHz
 =============  ======================================  ======================================
 
@@ -68,8 +70,8 @@ VSS. The plates of an off unit follow the tank through about 0.92 of its
 swing, so vb is chosen to keep their peaks under the kit's 1.6 V device
 limits and their troughs above 0.3 V, where the switch stays off and its
 junctions reverse-biased (section 1.4, device voltages). vb comes from an
-rppd divider (17 um over 40 um, 40 uA at 1.2 V, 6.2 kOhm source resistance)
-with a 0.4 pF NMOS capacitor against the ripple that the hold pull-ups
+rppd divider (17 um over 40 um, 41 uA at 1.2 V, 6.1 kOhm source resistance)
+with a 0.3 pF NMOS capacitor against the ripple that the hold pull-ups
 rectify. A band change must settle within 20 ns (section 1.3.4), so the
 plates are moved by stronger devices than the ones that hold them. The
 pull-downs are strong, because they conduct only while the switch beside them
@@ -77,7 +79,7 @@ conducts and add nothing to the tank loss. A pull-up must stay weak in the off
 state, where it loads the plate, so a falling bit charges its plates through
 an NMOS follower from VDD on each plate. The follower's gate w is driven high
 only while the bit is low and an RC-delayed inverse of the bit (d) is still
-low, that is for about 3 ns after the bit falls. The follower stops by
+low, that is for about 4 ns after the bit falls (3.9 ns at tt). The follower stops by
 itself about one threshold under VDD, close to vb, and is off in both steady
 states, so the plates are never driven to VDD.
 
@@ -384,6 +386,10 @@ Gate resistance
 1.4.1 Bank device voltages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The figures of this section were taken on the bank with 14 um squares and
+five varactor cells, before the coverage work of section 1.6.9, which gives
+the same checks on the present core.
+
 The voltages were read by a deck outside the benches (the coverage bench's
 macro and loads, band 0, vtune = VDD, 20 ns transient with the kick of the
 benches), which takes the six terminal voltages of every MOS device of
@@ -483,7 +489,7 @@ along the axis as given below, from the top edge down.
 Block                       y (um)            Content
 ==========================  ================  ==========================================
 coil pads                   124 to 140        outp left, outn right, TopMetal2 16 um square
-varactor row                101 to 123        five SVaricap cells, gates on the tank
+varactor row                101 to 123        four SVaricap cells, gates on the tank
 NMOS pair                   63 to 93          ABBA ABBA, substrate ring on VSS
 PMOS pair                   36 to 54          7 x ABBA, n-well and ring on tail
 tail mirror, PMOS row       13 to 31          diode, tail, ipre branch, enable pull-up
@@ -579,7 +585,7 @@ Magic extracts capacitance only, and cannot extract sg13_hv_svaricap.
 scripts/core_extract.py writes the netlist that the drawn core is simulated
 with (build/layout/vco_core.extracted.spice). It keeps Magic's devices and
 wiring capacitance, drops the small PMOS devices that Magic reads in each
-varactor cell, and puts the schematic's five varactors back on the core's
+varactor cell, and puts the schematic's varactors back on the core's
 nets. Three corrections are made, each for a stated reason.
 
 Varactor cells
@@ -593,9 +599,10 @@ Varactor cells
    9.74 um and Nx 10 with 41 Ohm in series, and its MOSVAR part carries the
    gate fringe to the well (cfrl, cfrw). The kit's LVS deck takes the n-well
    of the cell, grown by 1 um, as one device. The cell's own capacitance is
-   therefore taken off the core's once a varactor, 165.1 fF in all. Kept, it
-   moves coverage_high at ff_cold_highcap from 2.6110 GHz to 2.5640 GHz,
-   under the 2.60 GHz limit.
+   therefore taken off the core's once a varactor, 165.1 fF in all with five
+   cells (132.1 fF with the four of section 1.6.9). Kept, it moved
+   coverage_high at ff_cold_highcap from 2.6110 GHz to 2.5640 GHz, under the
+   2.60 GHz limit.
 
 Junction areas
    Magic splits every finger into a device of its own, puts the diffusion of
@@ -629,20 +636,23 @@ core, all nets             1158.0 fF       953.0 fF
 =========================  ==============  ==============
 
 In the off state the plates of a unit couple through the switch columns by
-18.8 fF (bit 2), 9.5 fF (bit 1) and 4.9 fF (bit 0).
+18.8 fF (bit 2), 9.5 fF (bit 1) and 4.9 fF (bit 0). The table is that of the
+bank with 14 um squares and five varactor cells. The present core of section
+1.6.9 carries 212.1 fF on outp and 214.5 fF on outn after the corrections,
+and 975.1 fF on all nets.
 
 1.6.5 Results
 ~~~~~~~~~~~~~
 
 Sign-off of the drawn core (`signoff run signoff/vco_core.toml`) gives zero
-DRC errors, an LVS match of 69 devices and 11 ports (75 devices since the
-bias line of section 1.4.1), and the own row core_amplitude on the extracted
-netlist given below. These figures and the
-band shifts below were made with the 1.923 nH coil and the first timed
-pull-up pair; chapter 5 gives the final core with the 1.867 nH coil
-(core_amplitude 670.9 mV at tt, 565.5 mV at ss_hot, 791.7 mV at ff_cold).
-``make layout`` on the final core, run in the clone of the CI run of
-chapter 5, gave band shifts from -2.06% (band 7, vtune 0 V) to -4.38% (band
+DRC errors, an LVS match of 69 devices and 11 ports (75 with the bias line of
+section 1.4.1, 74 with the four varactor cells of section 1.6.9), and the own
+row core_amplitude on the extracted netlist given below. These figures and the band shifts below were made with
+the 1.923 nH coil and the first timed pull-up pair; chapter 5 gives the core
+of its CI run with the 1.867 nH coil (core_amplitude 670.9 mV at tt,
+565.5 mV at ss_hot, 791.7 mV at ff_cold), and section 1.6.9 the present core.
+``make layout`` on the core of chapter 5, run in the clone of its CI run,
+gave band shifts from -2.06% (band 7, vtune 0 V) to -4.38% (band
 0, vtune VDD) and a swing at tt of 670.9 mV extracted against 678.9 mV on the
 schematic.
 
@@ -728,7 +738,7 @@ found by shrinking it by half the width limit and growing it back, and the
 space from a wide part to any metal of the same layer is measured over
 parallel runs longer than the run limit. Any violation makes the script fail.
 
-The checks, their limits and the figures of the final core are given below.
+The checks, their limits and the figures of the present core are given below.
 
 =========================  ==================  ==========  =========  ========  ==========
 Rule                       Layers              Wider than  Run above  Limit     Core
@@ -770,6 +780,100 @@ and 2.2289 GHz at ss_hot_lowcap (2.2% below 2.28 GHz). The two margins add to
 4.1%, so no coil can give both ends 2%. The coil synthesis offers 1.849 nH
 and 1.867 nH near the centre, and 1.867 nH gives the larger of the two least
 margins.
+
+1.6.9 Coverage margin
+~~~~~~~~~~~~~~~~~~~~~
+
+With the bank on vb (section 1.4.1) the extracted core kept 1.57% at the
+high end (2.6407 GHz at ff_cold_highcap) and 2.24% at the low end
+(2.2289 GHz at ss_hot_lowcap) against 2.28 GHz to 2.60 GHz. The corners move
+the band edges apart, so both margins reach 3% only when the tuning ratio at
+ff_cold_highcap (band 0 at vtune = VDD over band 7 at 0 V, 2.6407 GHz over
+2.0532 GHz, 1.286) rises to about 1.314. With the 1.867 nH coil the two ends
+give 1.95 pF and 3.22 pF differential.
+
+The levers were first sized from the extraction. The tank wiring adds about
+127 fF differential (183 fF a node to AC ground and 35 fF between outp and
+outn, section 1.6.4), and taking all of it away would raise the ratio by only
+1.4%, because it loads both ends alike. The off-state coupling between a
+unit's plates adds about 28 fF to the high end alone through the MIMs, worth
+0.7% if it were removed entirely. A tenth of the pairs' 789 fF would be worth
+0.9%, at the cost of the loop gain at ss_hot, which is already under its
+target (section 1.5). None of these can close a 2.2% gap, so the bank was
+enlarged with its switch, which moves the low end more than the high end,
+and the range was then centred again.
+
+Each attempt below was drawn, extracted (``make layout-draw``, DRC and LVS
+clean) and run with ``signoff sim signoff/armtank.toml coverage --corner
+ff_cold_highcap,ss_hot_lowcap -j 2`` and, where given, the swing bench at
+ss_hot. Margins are taken against the limits.
+
+=======  ==================================  =========  ================  ================  ==========
+Attempt  Change                              Coil       high, ff_cold     low, ss_hot       swing,
+                                                        _highcap          _lowcap           ss_hot
+=======  ==================================  =========  ================  ================  ==========
+0        bank on vb, MIM 14 x 14 um,         1.867 nH   2.6407 GHz,       2.2289 GHz,       565.5 mV
+         switch 48 um a unit, 5 varactors               1.57%             2.24%
+1        MIM 16 x 14 um, switch 55.2 um      1.763 nH   2.7098 GHz,       2.2434 GHz,       not run
+         a unit                                         4.22%             1.61%
+2        MIM 17 x 14 um, switch 58.24 um     1.796 nH   2.6881 GHz,       2.2010 GHz,       512.6 mV
+         a unit                                         3.39%             3.47%
+3        MIM 18 x 14 um, switch 61.76 um     1.867 nH   2.6896 GHz,       2.1988 GHz,       539.3 mV
+         a unit, 4 varactors                            3.45%             3.56%
+=======  ==================================  =========  ================  ================  ==========
+
+The switch grows with the plates (finger width 3 um to 3.86 um), so the
+on-state Q of the bank is kept. The plates grow in x only, at a pitch of
+20 um, because the rows of the array keep their 16 um pitch. Attempt 1 raised
+the tuning ratio to 1.311 with a coil that put the range too high. Attempt 2
+gives 1.324 and is centred by a new coil (target 1.74n, 1.796 nH, Q 9.83 at
+2.4 GHz), but the coil target also stands in tests/test_coil_cli.py beside
+the Makefile, and the lower inductance and Q cost 9% of the swing at ss_hot.
+Attempt 3 keeps the 1.867 nH coil and centres the range with one varactor
+cell fewer, which takes capacitance off both ends alike, and with 18 um
+plates that keep the low end. It gives a ratio of 1.332 at ff_cold_highcap,
+the best least margin of the four and 539.3 mV of swing, and is the present
+core.
+
+The core of attempt 3 was then run at every corner of signoff/armtank.toml
+(``signoff sim signoff/armtank.toml coverage band_step --corner ... -j 3``,
+extracted core, 2026-12-25). Every corner keeps 3% at both ends, as given
+below. A band step is at most 0.56 of the varactor span (ss_hot), so adjacent
+bands overlap at every corner.
+
+=================  ==========  ==========  ==========  ==========  ==============
+Corner             low_ghz     margin      high_ghz    margin      band_step
+=================  ==========  ==========  ==========  ==========  ==============
+tt                 2.1143      7.27%       2.8034      7.82%       7.25 ns
+ss_hot             2.1074      7.57%       2.8886      11.10%      6.12 ns
+ss_cold            2.0913      8.28%       2.8172      8.35%       8.60 ns
+ff_cold            2.0940      8.16%       2.6921      3.54%       8.77 ns
+ss_hot_lowcap      2.1988      3.56%       2.8923      11.24%      6.28 ns
+ss_cold_lowcap     2.1740      4.65%       2.8206      8.48%       8.25 ns
+ff_cold_highcap    2.0194      11.43%      2.6896      3.45%       9.02 ns
+ss_cold_fastpass   2.1744      4.63%       2.8213      8.51%       8.25 ns
+=================  ==========  ==========  ==========  ==========  ==============
+
+The band_step figure is the slower of the two directions. The swing bench
+read 539.3 mV at ss_hot (band 7 at vtune 0 V, limit 400 mV) and the startup
+bench 10.41 ns at ss_cold (limit 50 ns). The larger plates follow the tank a
+little more closely, and the probe deck of section 1.4.1 read 1.453 V at
+ff_cold_highcap (bit-2 switch VDB), 1.440 V at ff_cold and 1.301 V at
+ss_cold on the extracted core, with the lowest plate trough 0.340 V (bit 0,
+ss_cold). At ff_cold_highcap the bit-0 switch sees VGS and VGD from -1.404 V
+to -0.460 V, VGB within 0.022 V of zero, VDS within +-0.875 V, and VDB and
+VSB from 0.479 V to 1.410 V. The bank alone (.ac at 2.6 GHz, schematic, tt,
+ss_hot, ff_cold) gives 118.8 fF with every unit off at tt, Q 101.4, 143.3
+and 70.3 with every unit off, and Q 31.3, 22.6 and 41.1 with every unit on,
+against 30.9, 22.2 and 40.7 for the 14 um squares.
+
+``make layout`` on the present core (2026-12-25) gave zero DRC errors, an
+LVS match of 74 devices and 11 ports, the planted bank_plate_open fault
+caught by LVS, core_amplitude 654.8 mV at tt, 539.3 mV at ss_hot and
+781.1 mV at ff_cold, LU.b at 13.91 um and no wide-line spacing violation.
+Its resimulation at tt read a swing of 654.8 mV extracted against 661.2 mV
+on the schematic, and band shifts from -1.96% (band 7, vtune 0 V) to -4.73%
+(band 0, vtune VDD).
 
 
 2 Prescaler chain

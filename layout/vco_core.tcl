@@ -219,6 +219,11 @@ set x_vss    -26.5
 set x_vdd     26.5
 set x_vb      20.5
 
+# bank unit: MIM plate and switch finger
+set unit_w    18.0
+set unit_l    14.0
+set w_finger  3.86
+
 # ----------------------------------------------------------------------------
 # PMOS pair: ABBA common centroid, dummies at both ends, n-well on tail
 # ----------------------------------------------------------------------------
@@ -336,7 +341,7 @@ foreach ys $strap_s {
 }
 
 # ----------------------------------------------------------------------------
-# Varactor row: five cells, G1 (outp) on the left of each, well on top
+# Varactor row: four cells, G1 (outp) on the left of each, well on top
 # ----------------------------------------------------------------------------
 
 gds readonly true
@@ -345,8 +350,8 @@ load vco_core
 
 set y_bottom [expr {$y_var - 11.025}]
 set y_top    [expr {$y_var + 11.025}]
-for {set i 0} {$i < 5} {incr i} {
-    set x [expr {($i - 2) * 14.0}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {($i - 1.5) * 14.0}]
     set x0 [expr {$x - 6.035}]
     box ${x0}um ${y_bottom}um ${x0}um ${y_bottom}um
     getcell svaricap 90
@@ -533,10 +538,14 @@ foreach x {-12.0 12.0} {
 # plate chargers are NMOS beside the axis, and each hold pull-up has an n-well
 # and tie of its own.
 proc bank_bit {bit yb} {
-    global x_cap x_vss x_vdd x_vb x_edge strap_rows
+    global x_cap x_vss x_vdd x_vb x_edge strap_rows unit_w unit_l w_finger
     set n [expr {1 << $bit}]
     set y_nmos [expr {$yb - 2.5}]
     set y_pmos [expr {$yb + 3.0}]
+
+    # The switch grows downwards with its fingers, so its gate strip stays
+    # clear of the vias on t_b.
+    set y_switch [expr {$yb - 1.0 - $w_finger / 2.0}]
 
     # tracks
     set t_vss   [expr {$yb - 4.6}]
@@ -566,7 +575,7 @@ proc bank_bit {bit yb} {
 
         # switch half: even columns from the axis on this side's plate
         set name sw$bit$s
-        device $name sg13_lv_nmos [expr {$side * $x_half}] $y_nmos w 3 l 0.13 nf [expr {8 * $n}] \
+        device $name sg13_lv_nmos [expr {$side * $x_half}] $y_switch w $w_finger l 0.13 nf [expr {8 * $n}] \
             topc 1 botc 0 guard 0 conn_gates 1 viasrc 0 viadrn 0 diffcov 50
         for {set k 0} {$k <= 8 * $n} {incr k} {
             set r [inner $name $k $side]
@@ -624,27 +633,28 @@ proc bank_bit {bit yb} {
         track $t_plate [expr {$side * 30.3}] [expr {$side * 0.9}]
 
         # plates: two or four units in a square, bottom plates joined on Metal5
+        set x_pitch [expr {$unit_w + 2.0}]
         set columns [expr {min($n, 2)}]
         set rows [expr {$n > 2 ? 2 : 1}]
         for {set row 0} {$row < $rows} {incr row} {
             set y_cap [expr {$rows == 1 ? $yb : $yb + ($row - 0.5) * 16.0}]
             for {set j 0} {$j < $columns} {incr j} {
-                device cp$bit$s$row$j cap_cmim [expr {$side * ($x_cap + 16.0 * $j)}] $y_cap w 14 l 14
+                device cp$bit$s$row$j cap_cmim [expr {$side * ($x_cap + $x_pitch * $j)}] $y_cap w $unit_w l $unit_l
             }
             set xa [expr {$side * $x_cap}]
             set xb [expr {$side * $x_edge}]
             hwire m6 [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] $y_cap 4.0
             lappend strap_rows($side) $y_cap
             if {$columns == 2} {
-                set xa [expr {$side * ($x_cap + 7.0)}]
-                set xb [expr {$side * ($x_cap + 9.0)}]
+                set xa [expr {$side * ($x_cap + $unit_w / 2.0 - 1.0)}]
+                set xb [expr {$side * ($x_cap + $x_pitch - $unit_w / 2.0 + 1.0)}]
                 rect m5 [expr {min($xa,$xb)}] [expr {$y_cap - 3.0}] [expr {max($xa,$xb)}] [expr {$y_cap + 3.0}]
             }
         }
         if {$rows == 2} {
             for {set j 0} {$j < $columns} {incr j} {
-                set xa [expr {$side * ($x_cap + 16.0 * $j - 3.0)}]
-                set xb [expr {$side * ($x_cap + 16.0 * $j + 3.0)}]
+                set xa [expr {$side * ($x_cap + $x_pitch * $j - 3.0)}]
+                set xb [expr {$side * ($x_cap + $x_pitch * $j + 3.0)}]
                 rect m5 [expr {min($xa,$xb)}] [expr {$yb - 1.0}] [expr {max($xa,$xb)}] [expr {$yb + 1.0}]
             }
         }
