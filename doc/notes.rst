@@ -396,21 +396,25 @@ benches), which takes the six terminal voltages of every MOS device of
 vco_core over 14 ns to 20 ns and reports the worst. The plates of an off unit
 sit 0.08 V (ff_cold) to 0.13 V (ss_cold) under vb on average, because the hold
 pull-ups conduct more while the plate is the higher terminal and rectify the
-swing into vb. The
-figures are given below (worst device and terminal pair, bit-0 plate range).
+swing into vb. The figures are given below (worst device and terminal pair,
+range of the bit-2 plate).
 
 ================================  ================  ================  ==============================
-Netlist                           Corner            bit-0 plate       worst device voltage
+Netlist                           Corner            bit-2 plate       worst device voltage
 ================================  ================  ================  ==============================
-schematic, plates at VDD          ff_cold           0.70 to 1.69 V    1.692 V, bit-0 switch VDB
-schematic, plates at VDD          ff_cold_highcap   0.68 to 1.70 V    1.699 V, bit-0 switch VDB
-schematic, vb                     ff_cold           0.43 to 1.44 V    1.505 V, bit-2 switch VDB
-schematic, vb                     ff_cold_highcap   0.44 to 1.46 V    1.518 V, bit-2 switch VDB
-schematic, vb                     ss_cold           0.30 to 1.29 V    1.342 V, bit-2 switch VDB
+schematic, plates at VDD          ff_cold           0.66 to 1.68 V    1.692 V, bit-0 switch VDB
+schematic, plates at VDD          ff_cold_highcap   0.66 to 1.69 V    1.699 V, bit-0 switch VDB
+schematic, vb                     ff_cold           0.49 to 1.51 V    1.505 V, bit-2 switch VDB
+schematic, vb                     ff_cold_highcap   0.49 to 1.52 V    1.518 V, bit-2 switch VDB
+schematic, vb                     ss_cold           0.35 to 1.34 V    1.342 V, bit-2 switch VDB
 extracted, vb                     ff_cold           0.52 to 1.42 V    1.424 V, bit-2 switch VDB
-extracted, vb                     ff_cold_highcap   0.48 to 1.39 V    1.438 V, bit-2 switch VDB
-extracted, vb                     ss_cold           0.35 to 1.27 V    1.288 V, bit-2 switch VDB
+extracted, vb                     ff_cold_highcap   0.51 to 1.44 V    1.438 V, bit-2 switch VDB
+extracted, vb                     ss_cold           0.37 to 1.29 V    1.288 V, bit-2 switch VDB
 ================================  ================  ================  ==============================
+
+The lowest trough is on the bit-0 plate, 0.30 V at ss_cold on the schematic,
+and its peak with the plates at VDD was 1.69 V at ff_cold and 1.70 V at
+ff_cold_highcap.
 
 On the extracted core at ff_cold_highcap the bit-0 switch sees VGS and VGD
 from -1.385 V to -0.460 V, VGB from -0.013 V to 0.018 V, VDS within
@@ -437,9 +441,12 @@ Band, figure        tt               ss_hot           ff_cold
 
 The band_step bench on the extracted core (``signoff sim
 signoff/armtank.toml band_step --corner ... -j 3``, 2026-12-25) settles
-within the times below. The plates now start a band change from VSS and end
-near vb, so the NMOS followers and the hold pull-ups leave them about 0.1 V
-from their final level, which moves the frequency by less than 0.05%.
+within the times below. The NMOS followers leave the plates some 0.1 V to
+0.2 V from their final level, and the hold pull-ups close the rest slowly.
+That is tolerated because the frequency moves little with the plate voltage
+of an off unit: with the hold pull-ups fed from an ideal source at 0.70 V
+and at 0.85 V, band 0 at tt and vtune = VDD/2 ran at 2.7312 GHz and
+2.7325 GHz (schematic), 0.045% apart.
 
 =================  ===========  ===========
 Corner             up           down
@@ -874,6 +881,14 @@ caught by LVS, core_amplitude 654.8 mV at tt, 539.3 mV at ss_hot and
 Its resimulation at tt read a swing of 654.8 mV extracted against 661.2 mV
 on the schematic, and band shifts from -1.96% (band 7, vtune 0 V) to -4.73%
 (band 0, vtune VDD).
+
+The other rows that the bank and the varactor touch were run once on the
+present core with `signoff sim` (2026-12-25). divide_core gave 0 failures at
+every corner of signoff/armtank.toml. The whole bench at tt read 2.4381 GHz
+at the centre code (function_typical, 2.28 GHz to 2.60 GHz) and a count
+error of 0.096 (limit 2). The power bench at tt read 5.215 mW (analog
+4.917 mW, counter 0.298 mW, limit 8.4 mW), 0.048 mW over chapter 5, which is
+the 41 uA of the bias line.
 
 
 2 Prescaler chain
