@@ -12,14 +12,14 @@ WINDOWS = (4, 64, 1024, 16384)
 # Tank frequency at vtune = VDD/2 in GHz (band 0, band 7), extracted core
 # with the prescaler chain: divide_core at every corner of the configuration.
 TUNING = {
-    "tt":               (2.62816, 2.22590),
-    "ss_hot":           (2.70515, 2.22538),
-    "ss_cold":          (2.63568, 2.19948),
-    "ff_cold":          (2.52431, 2.19805),
-    "ss_hot_lowcap":    (2.70757, 2.30492),
-    "ss_cold_lowcap":   (2.63779, 2.27098),
-    "ff_cold_highcap":  (2.52305, 2.13278),
-    "ss_cold_fastpass": (2.63845, 2.27141),
+    "tt":               (2.6973, 2.1745),
+    "ss_hot":           (2.7804, 2.1604),
+    "ss_cold":          (2.7086, 2.1423),
+    "ff_cold":          (2.5878, 2.1602),
+    "ss_hot_lowcap":    (2.7837, 2.2573),
+    "ss_cold_lowcap":   (2.7115, 2.2298),
+    "ff_cold_highcap":  (2.5854, 2.0802),
+    "ss_cold_fastpass": (2.7122, 2.2301),
 }
 
 # Allowance beyond the corners for mismatch and supply noise on the tester

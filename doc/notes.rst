@@ -1526,26 +1526,28 @@ deck's own line (``count =``).
 The production screen reads bands 0 and 7 at vtune = VDD/2 and checks the
 ratio of the two counts against the tuning table below. A free-running
 prescaler does not follow the band code, so its ratio stays near 1. The table
-was made by ``signoff sim signoff/armtank.toml divide_core`` at every corner
-of the configuration (2026-12-25 14:20, extracted core), which prints each
-band's tank frequency at vtune = VDD/2.
+was made by ``signoff sim -j 4 signoff/armtank.toml divide_core`` at every corner
+of the configuration on the core with the larger bank of section 1.6.9
+(commit d3271e7, 2026-12-25 23:10 UTC, extracted core), which prints each
+band's tank frequency at vtune = VDD/2. The table of the core before it gave
+ratios of 1.1484 to 1.2156.
 
 =================  ===========  ===========  ========
 Corner             band 0       band 7       ratio
 =================  ===========  ===========  ========
-tt                 2.62816 GHz  2.22590 GHz  1.1807
-ss_hot             2.70515 GHz  2.22538 GHz  1.2156
-ss_cold            2.63568 GHz  2.19948 GHz  1.1983
-ff_cold            2.52431 GHz  2.19805 GHz  1.1484
-ss_hot_lowcap      2.70757 GHz  2.30492 GHz  1.1747
-ss_cold_lowcap     2.63779 GHz  2.27098 GHz  1.1615
-ff_cold_highcap    2.52305 GHz  2.13278 GHz  1.1830
-ss_cold_fastpass   2.63845 GHz  2.27141 GHz  1.1616
+tt                 2.6973 GHz   2.1745 GHz   1.2404
+ss_hot             2.7804 GHz   2.1604 GHz   1.2870
+ss_cold            2.7086 GHz   2.1423 GHz   1.2643
+ff_cold            2.5878 GHz   2.1602 GHz   1.1979
+ss_hot_lowcap      2.7837 GHz   2.2573 GHz   1.2332
+ss_cold_lowcap     2.7115 GHz   2.2298 GHz   1.2160
+ff_cold_highcap    2.5854 GHz   2.0802 GHz   1.2429
+ss_cold_fastpass   2.7122 GHz   2.2301 GHz   1.2162
 =================  ===========  ===========  ========
 
 ``ate/ate_screen.py`` passes a part whose ratio, allowing one count of
 error in each reading, can lie between the least and greatest ratio of the
-table widened by 1% (1.1369 to 1.2277). Each count must also lie within the
+table widened by 1% (1.1860 to 1.2999). Each count must also lie within the
 table's range for its band widened by 3% and one count, which rejects a
 prescaler that divides by eight. The command is::
 
@@ -1560,9 +1562,9 @@ those of the tt row of the table, and the dead tank's are the simulated ones.
 =======================  ======  ======  ======  =============================
 Case                     band 0  band 7  ratio   Verdict
 =======================  ======  ======  ======  =============================
-good part, tt            131     111     1.1802  pass
+good part, tt            135     109     1.2385  pass
 dead tank, tt            126     125     1.0080  fail (ratio, band 7 count)
-bands swapped, tt        111     131     0.8473  fail (ratio, both counts)
+bands swapped, tt        109     135     0.8074  fail (ratio, both counts)
 =======================  ======  ======  ======  =============================
 
 ``make ate BAND=5`` runs the whole bench at tt with that band code at

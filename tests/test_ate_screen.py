@@ -45,7 +45,7 @@ def test_every_corner_passes(corner):
 
 
 def test_typical_counts_at_window_four():
-    assert typical(4) == (131, 111)
+    assert typical(4) == (135, 109)
 
 
 def test_dead_tank_fails():

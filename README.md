@@ -138,7 +138,7 @@ prints `screen: pass` and exits with 0 for a good part, and rejects a dead
 tank, whose free-running prescaler does not follow the band.
 
 ```
-python3 ate/ate_screen.py --band0 131 --band7 111 --window 4
+python3 ate/ate_screen.py --band0 135 --band7 109 --window 4
 ```
 
 `make ate BAND=5` runs the whole circuit at tt with that band code at
