@@ -186,7 +186,7 @@ def section_conditions(src):
         The figures are given at the corners below. The first four are the
         specification's. ss_hot_lowcap, ss_cold_lowcap and ff_cold_highcap set the MIM
         capacitors against the varactor's oxide, and ss_cold_fastpass sets fast
-        passives against slow transistors, where the bank's timed pull-up is
+        passives against slow transistors, where the bank's plate-charge timer is
         shortest."""), "",
         table(["Corner", "MOS", "VDD", "Temperature", "Resistors", "Capacitors"], corner_rows), ""])
 
