@@ -843,8 +843,7 @@ on-state Q of the bank is kept. The plates grow in x only, at a pitch of
 20 um, because the rows of the array keep their 16 um pitch. Attempt 1 raised
 the tuning ratio to 1.311 with a coil that put the range too high. Attempt 2
 gives 1.324 and is centred by a new coil (target 1.74n, 1.796 nH, Q 9.83 at
-2.4 GHz), but the coil target also stands in tests/test_coil_cli.py beside
-the Makefile, and the lower inductance and Q cost 9% of the swing at ss_hot.
+2.4 GHz), but the lower inductance and Q cost 9% of the swing at ss_hot.
 Attempt 3 keeps the 1.867 nH coil and centres the range with one varactor
 cell fewer, which takes capacitance off both ends alike, and with 18 um
 plates that keep the low end. It gives a ratio of 1.332 at ff_cold_highcap,
@@ -892,12 +891,15 @@ on the schematic, and band shifts from -1.96% (band 7, vtune 0 V) to -4.73%
 (band 0, vtune VDD).
 
 The other rows that the bank and the varactor touch were run once on the
-present core with `signoff sim` (2026-12-25). divide_core gave 0 failures at
+present core with `signoff sim` (commit fb2d0e1, 2026-12-25), still with
+the former div4 load of 27 flop clock pins (section 2.3). divide_core gave
+0 failures at
 every corner of signoff/armtank.toml. The whole bench at tt read 2.4381 GHz
 at the centre code (function_typical, 2.28 GHz to 2.60 GHz) and a count
 error of 0.096 (limit 2). The power bench at tt read 5.215 mW (analog
-4.917 mW, counter 0.298 mW, limit 8.4 mW), 0.048 mW over chapter 5, which is
-the 41 uA of the bias line.
+4.917 mW, counter 0.298 mW, limit 8.4 mW), 0.048 mW over the same load
+before the bias line, which draws 41 uA. Chapter 5 gives the rows of the CI
+run on the present core and load.
 
 
 2 Prescaler chain
