@@ -210,30 +210,35 @@ covers it.
 2. CI time
 ==========
 
-The final CI run (2026-12-25, clean clone of commit db9e2f7, 8 cores) took
-1342 s (22.4 minutes) after installation. The two configurations ran side by
-side. armtank's spec check took 1120 s and its three faults 152 s, and
+The final CI run (2026-12-25, clean clone of commit 872844c, 8 cores) took
+2012 s (33.5 minutes) after installation, while ``make datasheet`` ran four
+more ngspice processes on the same machine. The two configurations ran side
+by side. armtank's spec check took 1730 s and its three faults 168 s, and
 vco_core (DRC, LVS, extraction, its own row at three corners and its fault)
 passed within that time. The run time of each bench, summed over its runs at
-every corner of its rows, is given below against the plan's estimate and the
-earlier CI run of commit cc233fd. The times are wall times of runs that share
-the cores, taken from each run's log.
+every corner of its rows, is given below against the CI run of commit
+db9e2f7 (1342 s on a machine running nothing else) and the plan's estimate.
+The times are wall times of runs that share the cores, taken from the times
+of each run's files. The run of 872844c shared the machine with make
+datasheet, so its times are longer than an idle machine would give, and the
+CI time on an idle machine was not measured for this commit.
 
 =================  ======  ============  =====================  ==============
-Bench              Runs    Minutes       cc233fd run (minutes)  Plan estimate
+Bench              Runs    Minutes       db9e2f7 run (minutes)  Plan estimate
 =================  ======  ============  =====================  ==============
-coverage           8       31.2          38.5                   16
-divide_core        8       23.4          31.6                   10
-divide_drive       20      4.9           7.3                    15
-whole              8       40.0          52.8                   22
-power              1       6.3           7.6                    8
-band_step          8       13.7          14.6                   not planned
-swing and startup  2       2.2           2.8                    3
-model              1       1.6           not built              10
-noise              1       0.5           not built              with swing
-counter_flow       1       1.6           not built              7, with the
-counter_bench      1       0.9           not built              logic bench
-counter_reset      1       0.0           not built              and reset
+coverage           8       43.9          31.2                   16
+divide_core        8       40.8          23.4                   10
+divide_drive       20      7.9           4.9                    15
+whole              8       69.8          40.0                   22
+power              1       9.1           6.3                    8
+band_step          8       22.6          13.7                   not planned
+stress             8       7.6           not built              not planned
+swing and startup  2       4.4           2.2                    3
+model              1       2.5           1.6                    10
+noise              1       0.6           0.5                    with swing
+counter_flow       1       2.3           1.6                    7, with the
+counter_bench      1       1.3           0.9                    logic bench
+counter_reset      1       0.0           0.0                    and reset
 =================  ======  ============  =====================  ==============
 
 The model bench runs up to three ngspice processes at once, and the counter

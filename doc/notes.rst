@@ -1611,14 +1611,12 @@ Model hang in Icarus
 ===============
 
 The figures of this chapter come from one CI run of 2026-12-25 (``.ci/run``
-on a clean clone of commit cc233fd, ``signoff run signoff/armtank.toml``).
-The CI run of commit db9e2f7, after the counter's redesign, gave the same
-worst figure for every row of this chapter except power, whose counter share
-fell (section 5.3).
-The VCO core is simulated on its extraction (section 1.6.4) with the
+on a clean clone of commit 872844c, ``signoff run signoff/armtank.toml``),
+on the core with the bank on its bias line and the larger bank of section
+1.6.9. The VCO core is simulated on its extraction (section 1.6.4) with the
 1.867 nH coil, and the prescaler chain on its schematic. Every bench loads
 the tank with the prescaler chain and 20 fF on each output, and div4 with the
-counter's clock input (section 2.3).
+counter's clock input as synthesized (section 2.3).
 
 5.1 Coverage and division
 -------------------------
@@ -1631,15 +1629,19 @@ corner, with the margin of each coverage end against its limit.
 =================  ========  ======  =========  ======  =====================  ============
 Corner             low_ghz   margin  high_ghz   margin  divide_core.failures   band 3, mid
 =================  ========  ======  =========  ======  =====================  ============
-tt                 2.1474    5.8%    2.7522     5.9%    0                      2.4356 GHz
-ss_hot             2.1550    5.5%    2.8311     8.9%    0                      2.4729 GHz
-ss_cold            2.1324    6.5%    2.7619     6.2%    0                      2.4241 GHz
-ff_cold            2.1129    7.3%    2.6471     1.8%    0                      2.3704 GHz
-ss_hot_lowcap      2.2289    2.2%    2.8338     9.0%    0                      2.5165 GHz
-ss_cold_lowcap     2.1990    3.6%    2.7643     6.3%    0                      2.4633 GHz
-ff_cold_highcap    2.0532    9.9%    2.6460     1.8%    0                      2.3351 GHz
-ss_cold_fastpass   2.1994    3.5%    2.7650     6.3%    0                      2.4639 GHz
+tt                 2.1144    7.3%    2.8034     7.8%    0                      2.4381 GHz
+ss_hot             2.1074    7.6%    2.8886     11.1%   0                      2.4683 GHz
+ss_cold            2.0913    8.3%    2.8172     8.4%    0                      2.4231 GHz
+ff_cold            2.0940    8.2%    2.6922     3.5%    0                      2.3795 GHz
+ss_hot_lowcap      2.1988    3.6%    2.8923     11.2%   0                      2.5252 GHz
+ss_cold_lowcap     2.1740    4.6%    2.8206     8.5%    0                      2.4743 GHz
+ff_cold_highcap    2.0194    11.4%   2.6896     3.4%    0                      2.3333 GHz
+ss_cold_fastpass   2.1744    4.6%    2.8213     8.5%    0                      2.4749 GHz
 =================  ========  ======  =========  ======  =====================  ============
+
+The CI run of commit db9e2f7, on the core with 14 um bank units and five
+varactor cells, kept 2.2% at the low end (2.2289 GHz at ss_hot_lowcap) and
+1.8% at the high end (2.6460 GHz at ff_cold_highcap).
 
 5.2 Count
 ---------
@@ -1651,54 +1653,51 @@ every corner, N + 2 reference edges after the edge that first sees test_en.
 =================  ==========  ======  =================  =============  ============
 Corner             freq_ghz    count   expected count     count_error    div4 edge
 =================  ==========  ======  =================  =============  ============
-tt                 2.4353      121     121.76             0.76           0.040 ns
-ss_hot             2.4729      124     123.64             0.36           0.054 ns
-ss_cold            2.4239      122     121.20             0.80           0.049 ns
-ff_cold            2.3696      119     118.48             0.52           0.029 ns
-ss_hot_lowcap      2.5165      126     125.82             0.18           0.054 ns
-ss_cold_lowcap     2.4631      124     123.16             0.85           0.049 ns
-ff_cold_highcap    2.3342      117     116.71             0.29           0.029 ns
-ss_cold_fastpass   2.4637      124     123.18             0.82           0.049 ns
+tt                 2.4381      122     121.90             0.10           0.021 ns
+ss_hot             2.4687      123     123.43             0.43           0.028 ns
+ss_cold            2.4230      121     121.15             0.15           0.026 ns
+ff_cold            2.3791      119     118.95             0.05           0.016 ns
+ss_hot_lowcap      2.5253      126     126.27             0.27           0.028 ns
+ss_cold_lowcap     2.4741      124     123.70             0.30           0.026 ns
+ff_cold_highcap    2.3329      117     116.65             0.35           0.016 ns
+ss_cold_fastpass   2.4746      124     123.73             0.27           0.026 ns
 =================  ==========  ======  =================  =============  ============
 
 The expected count is the div4 frequency over the gated 200 ns times 200 ns.
 The div4 edge is the slowest 20% to 80% edge into the counter's clock input.
-
-With the div4 load of section 2.3, the whole bench at tt (``signoff sim
-signoff/armtank.toml whole --corner tt --out build/whole_tt``, commit
-a0ee265, 2026-12-25 20:57 UTC) read the same count of 121, a count error of
-0.764 and 2.4353 GHz, and a div4 edge of 0.021 ns against 0.040 ns.
 
 5.3 Power and the other rows
 ----------------------------
 
 The power bench makes two transistor runs at tt and 1.2 V. The macro in test
 mode at band 3 and vtune = VDD/2, with its div4 load (section 2.3), draws
-4.746 mW over 60 ns to 100 ns, with div4 at 607.1 MHz. The counter,
+4.794 mW over 60 ns to 100 ns, with div4 at 607.9 MHz. The counter,
 synthesized onto sg13g2_stdcell and simulated on the kit's standard-cell
 SPICE, is clocked at that frequency through a copy of cml_to_cmos and draws
 0.298 mW over 16 div4 cycles in its counting state. The bench fails unless
-the lowest count bit toggles through that window. The total is 5.044 mW
-against 8.4 mW. These figures come from ``signoff sim signoff/armtank.toml
-power --corner tt --out build/power_tt`` on commit a0ee265 (2026-12-25
-20:55 UTC, 7.7 minutes on a shared machine).
+the lowest count bit toggles through that window. The total is 5.092 mW
+against 8.4 mW. The bank's bias line draws 41 uA of it.
 
-The CI runs of this chapter loaded div4 with the clock pins of 27 flops and
-a clock-root buffer. With that load the macro drew 4.869 mW, and the total
-was 5.167 mW on the redesigned counter (CI run of commit db9e2f7) and
-5.30 mW with the nibble counter, which drew 0.431 mW.
+Before the div4 load of section 2.3, the macro drew 4.869 mW with the clock
+pins of 27 flops and a clock-root buffer (CI run of commit db9e2f7, total
+5.167 mW), and 5.30 mW in total with the nibble counter, which drew
+0.431 mW. With the synthesized load and before the bias line, ``signoff sim
+signoff/armtank.toml power --corner tt`` on commit a0ee265 read 4.746 mW and
+5.044 mW.
 
 The remaining rows of the same run are given below.
 
 =================  ==================  ==========================================
 Row                Worst               Other corners
 =================  ==================  ==========================================
-swing              565.5 mV, ss_hot    band 0 754.5 and 820.7 mV, band 7 613.9 mV
-startup            10.14 ns, ss_cold   tail at 90% after 8.03 ns
+swing              539.3 mV, ss_hot    band 0 781.6 and 836.6 mV, band 7 576.5 mV
+startup            10.41 ns, ss_cold
 divide_drive       0 failures          20 samples at ss_hot and ss_cold
-band_step          13.49 ns, ff_cold   6.76 ns (ss_hot_lowcap) to 13.49 ns
-                   _highcap            (ff_cold_highcap), band 7 to 0 slower
-core_amplitude     565.5 mV, ss_hot    670.9 mV at tt, 791.7 mV at ff_cold
+band_step          9.02 ns, ff_cold    6.12 ns (ss_hot) to 9.02 ns
+                   _highcap            (ff_cold_highcap)
+stress             1.457 V, ff_cold    1.217 V (ss_hot_lowcap) to 1.457 V
+                   _highcap
+core_amplitude     539.3 mV, ss_hot    654.8 mV at tt, 781.1 mV at ff_cold
 =================  ==================  ==========================================
 
 5.4 Varactor model at 85 C
@@ -1711,24 +1710,30 @@ row runs at ss_hot and ss_hot_lowcap.
 5.5 Run time
 ------------
 
-The CI run of section 5 took 1592 s (26.5 minutes) after installation on
-8 cores, with the two configurations side by side. The armtank spec check took
-1436 s and its faults 91 s, and vco_core ended after 4 minutes. The run time
-of each bench, summed over its runs, is given below. The runs share the cores,
-so these are wall times of single runs under load, longer than on an idle
-core (startup took 51 s alone on the extracted core).
+The CI run of section 5 took 2012 s (33.5 minutes) after installation on
+8 cores, with the two configurations side by side, while ``make datasheet``
+ran its benches on four more ngspice processes on the same machine. The
+armtank spec check took 1730 s and its faults 168 s, and vco_core ended
+within that time. The run time of each bench, summed over its runs, is given
+below, from the times of each run's files. The runs share the cores, so these
+are wall times of single runs under load, longer than on an idle core.
 
 ==============  ======  ============  ==============================
 Bench           Runs    Minutes       Longest run
 ==============  ======  ============  ==============================
-whole           8       52.8          7.3 min (ff_cold)
-coverage        8       38.5          5.1 min (tt)
-divide_core     8       31.6          4.0 min (ss_cold_lowcap)
-band_step       8       14.6          1.9 min (ss_cold_lowcap)
-power           1       7.6           7.6 min (tt)
-divide_drive    20      7.3           0.5 min
-swing           1       1.8           1.8 min (ss_hot)
-startup         1       1.0           1.0 min (ss_cold)
+whole           8       69.8          9.3 min (ff_cold_highcap)
+coverage        8       43.9          5.8 min (ss_cold_lowcap)
+divide_core     8       40.8          5.6 min (ff_cold)
+band_step       8       22.6          3.2 min (ss_hot)
+power           1       9.1           9.1 min (tt)
+divide_drive    20      7.9           0.5 min
+stress          8       7.6           1.3 min (ss_hot)
+swing           1       2.7           2.7 min (ss_hot)
+model           1       2.5           2.5 min (tt)
+counter_flow    1       2.3           2.3 min
+startup         1       1.7           1.7 min (ss_cold)
+counter_bench   1       1.3           1.3 min
+noise           1       0.6           0.6 min (tt)
 ==============  ======  ============  ==============================
 
 5.6 Full single power run
