@@ -1629,10 +1629,10 @@ corner, with the margin of each coverage end against its limit.
 =================  ========  ======  =========  ======  =====================  ============
 Corner             low_ghz   margin  high_ghz   margin  divide_core.failures   band 3, mid
 =================  ========  ======  =========  ======  =====================  ============
-tt                 2.1144    7.3%    2.8034     7.8%    0                      2.4381 GHz
+tt                 2.1143    7.3%    2.8034     7.8%    0                      2.4381 GHz
 ss_hot             2.1074    7.6%    2.8886     11.1%   0                      2.4683 GHz
 ss_cold            2.0913    8.3%    2.8172     8.4%    0                      2.4231 GHz
-ff_cold            2.0940    8.2%    2.6922     3.5%    0                      2.3795 GHz
+ff_cold            2.0940    8.2%    2.6921     3.5%    0                      2.3795 GHz
 ss_hot_lowcap      2.1988    3.6%    2.8923     11.2%   0                      2.5252 GHz
 ss_cold_lowcap     2.1740    4.6%    2.8206     8.5%    0                      2.4743 GHz
 ff_cold_highcap    2.0194    11.4%   2.6896     3.4%    0                      2.3333 GHz
@@ -1845,7 +1845,17 @@ ff_cold    -112.6 MHz/V  199.8 MHz/V     -0.56   2.3632 GHz   0.104 MHz
 =========  ============  ==============  ======  ===========  ==========
 
 The ratio is the pushing over the varactor gain, so at ss_cold a supply
-ripple moves the frequency as much as 0.84 of the same ripple on vtune. The
+ripple moves the frequency as much as 0.84 of the same ripple on vtune.
+
+On the core with the larger bank and four varactor cells (section 1.6.9)
+the varactor gain of band 3 is lower and the pushing about the same. The
+datasheet's run of that core (``signoff sim -j 4 benches/datasheet.toml
+tuning startup_wave pushing``, commit 329d591, 2026-12-26 00:02 UTC) read
+-102.7 MHz/V against 164.9 MHz/V at tt (ratio -0.62), -96.8 MHz/V at
+ss_hot, -109.0 MHz/V at ff_cold and -164.0 MHz/V against 156.7 MHz/V at
+ss_cold (ratio -1.05). At the slow cold corners a supply ripple therefore
+moves the frequency a little more than the same ripple on vtune (datasheet,
+section 4.7). The
 frequency is the mean of the two vtune windows at VDD, and the drift the
 largest change between the halves of a window.
 

@@ -70,10 +70,10 @@ same coil (design notes, section 1.6.9).
 
 | Corner | Low end | Margin | High end | Margin |
 |---|---|---|---|---|
-| tt | 2.1144 GHz | 7.3% | 2.8034 GHz | 7.8% |
+| tt | 2.1143 GHz | 7.3% | 2.8034 GHz | 7.8% |
 | ss_hot | 2.1074 GHz | 7.6% | 2.8886 GHz | 11.1% |
 | ss_cold | 2.0913 GHz | 8.3% | 2.8172 GHz | 8.4% |
-| ff_cold | 2.0940 GHz | 8.2% | 2.6922 GHz | 3.5% |
+| ff_cold | 2.0940 GHz | 8.2% | 2.6921 GHz | 3.5% |
 | ss_hot_lowcap | 2.1988 GHz | 3.6% | 2.8923 GHz | 11.2% |
 | ss_cold_lowcap | 2.1740 GHz | 4.6% | 2.8206 GHz | 8.5% |
 | ff_cold_highcap | 2.0194 GHz | 11.4% | 2.6896 GHz | 3.4% |
