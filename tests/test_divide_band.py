@@ -2,13 +2,12 @@
 # test_divide_band.py   tests of the one-band divide measurement
 # ============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "divide_band_post.py"
@@ -27,14 +26,7 @@ def write_run(folder, tank_hz, ratio, vdd=VDD):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True)
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return result.returncode, printed
+    return post_script.run_figures_only(SCRIPT, folder)
 
 
 # ----------------------------------------------------------------------------

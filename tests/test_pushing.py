@@ -2,13 +2,12 @@
 # test_pushing.py   tests of the supply pushing measurement
 # ============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "pushing_post.py"
@@ -39,14 +38,7 @@ def write_run(folder, pushing=-100e6, tuning=400e6, wobble=0.0, steps=STEPS):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True)
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return result.returncode, printed
+    return post_script.run_figures_only(SCRIPT, folder)
 
 
 # ----------------------------------------------------------------------------

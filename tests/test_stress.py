@@ -2,13 +2,12 @@
 # test_stress.py   tests of the device voltage measurement
 # ============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "stress_post.py"
@@ -71,15 +70,7 @@ def write_run(folder, devices=DEVICES, band0=(1.50, 1.40), band7=(1.55, 1.45)):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment,
-                            capture_output=True, text=True)
-    printed = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return result.returncode, printed, result.stdout
+    return post_script.run_post(SCRIPT, folder)
 
 
 # ----------------------------------------------------------------------------
