@@ -154,15 +154,15 @@ $(LAYOUT)/vco_core.extracted.spice: $(LAYOUT)/vco_core.gds layout/extract.tcl la
 # Coverage and swing at tt on the extracted core against the schematic.
 layout-resim: all layout-draw
 	signoff sim -j $(LAYOUT_JOBS) $(CONFIG) coverage swing --corner tt --schematic --out $(RESIM).schematic \
-	    > build/layout/resim.schematic.log
+	    > $(LAYOUT)/resim.schematic.log
 	signoff sim -j $(LAYOUT_JOBS) $(CONFIG) coverage swing --corner tt --out $(RESIM).extracted \
-	    > build/layout/resim.extracted.log
-	grep -h "^swing" build/layout/resim.schematic.log build/layout/resim.extracted.log
+	    > $(LAYOUT)/resim.extracted.log
+	grep -h "^swing" $(LAYOUT)/resim.schematic.log $(LAYOUT)/resim.extracted.log
 	$(PYTHON3) layout/band_shift.py $(RESIM).schematic/spec/coverage/tt/run.log \
 	    $(RESIM).extracted/spec/coverage/tt/run.log
 
 layout-rules: layout-gds
-	$(PYTHON_EXE) layout/layout_rules.py build/layout/vco_core.gds vco_core
+	$(PYTHON_EXE) layout/layout_rules.py $(LAYOUT)/vco_core.gds vco_core
 
 # ----------------------------------------------------------------------------
 # Tests
