@@ -132,12 +132,15 @@ $(LAYOUT)/svaricap.gds: layout/svaricap.py $(KIT)
 	$(PYTHON_EXE) layout/svaricap.py $@
 
 # Magic reports script errors without an exit status, so each step checks
-# that its output was written.
+# that its output was written. The new drawing is finished beside the old one
+# and then moved into place, so a simulation reading the old one never finds
+# the file missing or half written.
 $(LAYOUT)/vco_core.gds: layout/vco_core.tcl layout/extblock.py $(LAYOUT)/svaricap.gds $(KIT)
-	rm -f $@
+	rm -f $(LAYOUT)/vco_core.new.gds
 	$(MAGIC) layout/vco_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
-	test -s $@ || { tail -20 $(LAYOUT)/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	test -s $(LAYOUT)/vco_core.new.gds || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/vco_core.new.gds
+	mv -f $(LAYOUT)/vco_core.new.gds $@
 
 $(LAYOUT)/vco_core_layout.png: $(LAYOUT)/vco_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
@@ -149,7 +152,8 @@ $(LAYOUT)/vco_core.extracted.spice: $(LAYOUT)/vco_core.gds layout/extract.tcl la
 	test -s $(LAYOUT)/vco_core.magic.spice -a -s $(LAYOUT)/svaricap.magic.spice || \
 	    { tail -20 $(LAYOUT)/extract.log; exit 1; }
 	$(PYTHON) layout/core_extract.py $(LAYOUT)/vco_core.magic.spice \
-	    --cell $(LAYOUT)/svaricap.magic.spice -o $@
+	    --cell $(LAYOUT)/svaricap.magic.spice -o $@.new
+	mv -f $@.new $@
 
 # Coverage and swing at tt on the extracted core against the schematic.
 layout-resim: all layout-draw

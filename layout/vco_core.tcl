@@ -893,5 +893,5 @@ pin ipre  m3 -$x_edge [expr {$y_tail - 0.2}] [expr {1.0 - $x_edge}] [expr {$y_ta
 pin VDD   m4 [expr {$x_vdd - 0.75}] $y_base [expr {$x_vdd + 0.75}] [expr {$y_base + 1.0}]
 pin VSS   m4 [expr {$x_vss - 0.75}] $y_base [expr {$x_vss + 0.75}] [expr {$y_base + 1.0}]
 
-gds write $out/vco_core.gds
+gds write $out/vco_core.new.gds
 quit -noprompt
