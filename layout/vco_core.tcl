@@ -217,7 +217,7 @@ set y_base  -102.5
 set x_cap     36.0
 set x_vss    -26.5
 set x_vdd     26.5
-set x_vb      20.5
+set x_outp    16.0
 
 # bank unit: MIM plate and switch finger
 set unit_w    18.0
@@ -527,6 +527,24 @@ foreach x {-12.0 12.0} {
 }
 
 # ----------------------------------------------------------------------------
+# rppd along x
+# ----------------------------------------------------------------------------
+
+# rppd of width w along x centred on (x, y); its ends are at x +- (l/2 + 0.24)
+proc resistor {name l x y {w 0.5}} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    clockwise 90
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# ----------------------------------------------------------------------------
 # Cap bank: one row a bit, switch on the axis, outp plates on the left
 # ----------------------------------------------------------------------------
 
@@ -534,11 +552,11 @@ foreach x {-12.0 12.0} {
 # column roles are counted from the axis outwards. The switch is split in two
 # mirrored halves, so bp and bn get equal junction areas. Its columns carry no
 # Metal2 and are contacted over half the finger width, because the coupling
-# between the plates of a unit that is off adds to the tank at band 0. The
-# plate chargers are NMOS beside the axis, and each hold pull-up has an n-well
-# and tie of its own.
+# between the plates of a unit that is off adds to the tank at band 0. Above
+# the switch each side holds its plate tie: the NMOS beside the axis, the rppd
+# and a via stack that takes the tank node down from the MIM's TopMetal1.
 proc bank_bit {bit yb} {
-    global x_cap x_vss x_vdd x_vb x_edge strap_rows unit_w unit_l w_finger
+    global x_cap x_vss x_vdd x_outp x_edge strap_rows unit_w unit_l w_finger
     set n [expr {1 << $bit}]
     set y_nmos [expr {$yb - 2.5}]
     set y_pmos [expr {$yb + 3.0}]
@@ -550,10 +568,11 @@ proc bank_bit {bit yb} {
     # tracks
     set t_vss   [expr {$yb - 4.6}]
     set t_b     [expr {$yb + 0.1}]
-    set t_w     [expr {$yb + 1.1}]
-    set t_vdd   [expr {$yb + 3.6}]
+    set t_i     [expr {$yb + 1.1}]
+    set t_r     [expr {$yb + 3.6}]
     set t_plate [expr {$yb + 4.6}]
-    set t_vb    [expr {$yb + 5.6}]
+    set t_tank  [expr {$yb + 5.6}]
+    set y_stack [expr {$yb + 6.4}]
     set t_switch(-1) [expr {$yb - 3.6}]
     set t_switch(1)  [expr {$yb - 2.6}]
 
@@ -568,6 +587,9 @@ proc bank_bit {bit yb} {
     set x_gate [expr {1.5 + $w_pair / 2.0}]
     set x_fast [expr {$x_gate + $w_pair + 0.8}]
     set x_hold [expr {$x_fast + $w_pair / 2.0 + 2.14}]
+    set x_res  [expr {$x_gate + $w_pair / 2.0 + 4.0}]
+    set l_res  5.0
+    set x_head [expr {$l_res / 2.0 + 0.24}]
 
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "p" : "n"}]
@@ -603,34 +625,38 @@ proc bank_bit {bit yb} {
         }
         gate_drop $name $t_b
 
-        # plate charger and hold pull-up, gates on the bottom
-        set name qc$bit$s
-        device $name sg13_lv_nmos [expr {$side * $x_gate}] $y_pmos w 2 l 0.13 nf [expr {2 * $n}] \
-            topc 0 botc 1 guard 0 conn_gates 1
-        for {set k 0} {$k <= 2 * $n} {incr k} {
-            drop $name $k [expr {[inner $name $k $side] % 2 == 0 ? $t_plate : $t_vdd}]
+        # tie NMOS, gate on the bottom: tank on odd columns from the axis
+        set name tt$bit$s
+        device $name sg13_lv_nmos [expr {$side * $x_gate}] $y_pmos w 0.5 l 0.13 nf $n \
+            topc 0 botc 1 guard 0 conn_gates 1 viasrc 0 viadrn 0
+        for {set k 0} {$k <= $n} {incr k} {
+            drop1 $name $k [expr {[inner $name $k $side] % 2 == 0 ? $t_r : $t_tank}]
         }
-        gate_drop $name $t_w
+        gate_drop $name $t_i
 
-        set name up$bit$s
-        device $name sg13_lv_pmos [expr {$side * $x_hold}] $y_pmos w 0.5 l 1.5 nf 1 \
-            topc 0 botc 1 guard 0
-        drop $name [inner $name 0 $side] $t_plate
-        drop $name [inner $name 1 $side] $t_vb
-        gate_drop $name $t_b
+        # tie rppd from the NMOS to the plate, width scaled with the units
+        set x_mid [expr {$side * $x_res}]
+        resistor rt$bit$s $l_res $x_mid [expr {$yb + 4.1}] [expr {0.5 * $n}]
+        foreach end {-1 1} y [list $t_r $t_plate] {
+            set x [expr {$x_mid + $end * $side * $x_head}]
+            vwire m2 $x [expr {$yb + 4.1}] $y 0.4
+            via2_at $x $y
+        }
 
-        # n-well of the hold pull-up with its tie on VDD
-        set x1 [expr {$side * ($x_hold - 1.9)}]
-        set x2 [expr {$side * ($x_hold + 3.4)}]
-        rect nwell [expr {min($x1,$x2)}] [expr {$yb + 1.4}] [expr {max($x1,$x2)}] [expr {$yb + 4.7}]
-        set x1 [expr {$side * ($x_hold + 1.9)}]
-        set x2 [expr {$side * ($x_hold + 2.9)}]
-        tie n [expr {min($x1,$x2)}] [expr {$yb + 2.1}] [expr {max($x1,$x2)}] [expr {$yb + 4.1}]
-        stack [expr {$side * ($x_hold + 2.4)}] $t_vdd 0.4 0.4 1 3
+        # tank node from the MIM's TopMetal1 down to Metal3
+        set x [expr {$side * $x_outp}]
+        stack $x $y_stack 1.6 1.6 3 5
+        rect via5 [expr {$x - 0.65}] [expr {$y_stack - 0.65}] [expr {$x + 0.65}] [expr {$y_stack + 0.65}]
+        set xa [expr {$side * ($x_outp - 1.1)}]
+        set xb [expr {$side * ($x_cap - $unit_w / 2.0 + 2.0)}]
+        hwire m6 [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] $y_stack 2.2
 
-        # plate tracks and timed-pair track of this side
+        # plate, resistor and tank tracks of this side
         track $own [expr {$side * 30.3}] [expr {-$side * $x_switch}]
-        track $t_plate [expr {$side * 30.3}] [expr {$side * 0.9}]
+        track $t_plate [expr {$side * 30.3}] [expr {$x_mid + $side * ($x_head - 0.2)}]
+        track $t_r [expr {$side * 0.9}] [expr {$x_mid - $side * ($x_head - 0.2)}]
+        track $t_tank [expr {$side * 0.9}] [expr {$side * ($x_outp + 0.2)}]
+        vwire m3 [expr {$side * $x_outp}] $t_tank $y_stack 0.4
 
         # plates: two or four units in a square, bottom plates joined on Metal5
         set x_pitch [expr {$unit_w + 2.0}]
@@ -661,102 +687,37 @@ proc bank_bit {bit yb} {
         foreach yt [list $own $t_plate] { stack [expr {$side * 30.0}] $yt 0.5 0.5 3 5 }
     }
 
+    # substrate tie on the axis under the switch
+    tie p -2.0 [expr {$yb - 6.4}] 2.0 [expr {$yb - 5.4}]
+    stack 0.0 [expr {$yb - 5.9}] 0.4 0.4 1 3
+    vwire m3 0.0 [expr {$yb - 5.9}] $t_vss 0.4
+
     # shared tracks and the vertical lines they land on
     set x_b [expr {-22.5 - $bit}]
-    set x_w [expr {22.5 + $bit}]
+    set x_i [expr {22.5 + $bit}]
     set x_far [expr {$x_down + $w_small / 2.0 + 0.3}]
     track $t_vss $x_vss $x_far
-    track $t_b $x_b [expr {max($x_far, $x_hold + 0.3)}]
-    track $t_w [expr {-$x_gate - 0.3}] $x_w
-    track $t_vdd [expr {-$x_hold - 2.9}] $x_vdd
-    track $t_vb [expr {-$x_hold - 1.2}] [expr {$x_vb + 0.2}]
+    track $t_b $x_b $x_far
+    track $t_i [expr {-$x_gate - 0.3}] $x_i
     via3_at $x_vss $t_vss
-    via3_at $x_vdd $t_vdd
     via3_at $x_b $t_b
-    via3_at $x_w $t_w
-    via3_at $x_vb $t_vb
+    via3_at $x_i $t_i
 }
 
 for {set bit 0} {$bit < 3} {incr bit} { bank_bit $bit [lindex $y_bits $bit] }
 
 # ----------------------------------------------------------------------------
-# Bias line of the off plates: rppd divider and MOS capacitor
+# Bit inverters: the tie gates of each bit
 # ----------------------------------------------------------------------------
 
-# rppd of 0.5 um along x centred on (x, y); its ends are at x +- (l/2 + 0.24)
-proc resistor {name l x y} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0
-    select cell $name
-    clockwise 90
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
-}
-
-# The divider and its capacitor sit between bits 1 and 2, and vb rises to
-# every bit row on Metal4 at x_vb.
-set y_rb   -30.0
-set y_rt   -26.5
-set y_link -28.25
-set y_cap  -24.8
-set y_gate -21.4
-
-resistor rb 40 0.0 $y_rb
-via2_at -20.24 $y_rb
-hwire m2 -20.54 -19.94 $y_rb 0.4
-track $y_rb $x_vss -20.04
-via3_at $x_vss $y_rb
-via2_at 20.24 $y_rb
-hwire m2 19.94 20.54 $y_rb 0.4
-track $y_rb 20.04 [expr {$x_vb + 0.2}]
-via3_at $x_vb $y_rb
-
-resistor rt 17 8.5 $y_rt
-via2_at 17.24 $y_rt
-hwire m2 16.94 17.54 $y_rt 0.4
-track $y_rt 17.04 $x_vdd
-via3_at $x_vdd $y_rt
-vwire m2 -0.24 $y_rt $y_link 0.2
-via2_at -0.24 $y_link
-track $y_link -0.44 [expr {$x_vb + 0.2}]
-via3_at $x_vb $y_link
-
-# guard rings: rt down onto rb, rb down to a VSS track
-vwire m1 4.0 [expr {$y_rt - 0.8}] [expr {$y_rb + 0.8}] 0.4
-vwire m1 -10.0 [expr {$y_rb - 0.8}] [expr {$y_rb - 1.8}] 0.4
-stack -10.0 [expr {$y_rb - 1.8}] 0.4 0.4 1 3
-track [expr {$y_rb - 1.8}] $x_vss -9.8
-via3_at $x_vss [expr {$y_rb - 1.8}]
-
-# capacitor: gate on vb, channel and bulk on VSS
-device cb sg13_lv_nmos -12.0 $y_cap w 5 l 5 nf 1 topc 1 botc 0 guard 0 conn_gates 1 viasrc 0 viadrn 0
-drop1 cb 0 $y_link
-drop1 cb 1 $y_link
-gate_drop cb $y_gate
-track $y_gate -12.2 [expr {$x_vb + 0.2}]
-via3_at $x_vb $y_gate
-tie p -17.5 [expr {$y_cap - 2.0}] -16.5 [expr {$y_cap + 2.0}]
-vwire m1 -17.0 [expr {$y_cap - 1.0}] $y_link 0.4
-stack -17.0 $y_link 0.4 0.4 1 3
-track $y_link $x_vss -9.0
-via3_at $x_vss $y_link
-
-# ----------------------------------------------------------------------------
-# Bank timers: inverter, rppd and MIM a bit, and the charger gate above them
-# ----------------------------------------------------------------------------
-
-proc timer {bit y} {
+proc inverter {bit y} {
     global x_vss x_vdd
     set t_b   [expr {$y + 1.2}]
     set t_i   [expr {$y - 1.2}]
     set t_vss [expr {$y - 2.2}]
     set t_vdd [expr {$y - 3.2}]
     set x_b   [expr {-22.5 - $bit}]
-    set x_w   [expr {22.5 + $bit}]
+    set x_i   [expr {22.5 + $bit}]
 
     device ip$bit sg13_lv_pmos -44.0 $y w 1 l 0.13 nf 1 topc 1 botc 0 guard 0
     drop ip$bit 0 $t_vdd
@@ -771,69 +732,30 @@ proc timer {bit y} {
     rect nwell -48.4 [expr {$y - 4.0}] -42.6 [expr {$y + 5.0}]
     tie n -48.0 [expr {$y - 3.6}] -47.0 [expr {$y + 0.8}]
     stack -47.5 $t_vdd 0.4 0.4 1 3
-
-    # resistor along x; its guard ring is the bulk on VSS
-    resistor rd$bit 60 0.0 $y
-    vwire m2 -30.24 $t_i [expr {$y + 2.8}] 0.2
-    via2_at -30.24 $t_i
-    vwire m1 0.0 [expr {$y - 0.8}] $t_vss 0.4
-    stack 0.0 $t_vss 0.4 0.4 1 3
-
-    # timing capacitor: top plate on the resistor end, bottom plate on VSS
-    device cd$bit cap_cmim 40.0 $y w 10 l 10
-    hwire m2 30.24 32.6 $y 0.4
-    stack 32.6 $y 1.6 1.6 2 5
-    rect via5 31.95 [expr {$y - 0.65}] 33.25 [expr {$y + 0.65}]
-    rect m6 31.5 [expr {$y - 1.1}] 33.7 [expr {$y + 1.1}]
-    hwire m6 32.6 40.0 $y 2.2
-    stack 40.0 $t_vss 0.5 0.5 3 5
+    tie p -37.0 [expr {$y - 2.7}] -36.0 [expr {$y + 0.7}]
+    stack -36.5 $t_vss 0.4 0.4 1 3
 
     track $t_b -44.3 $x_b
-    track $t_i -44.3 -30.24
-    track $t_vss -40.5 40.3
+    track $t_i -44.3 [expr {$x_i + 0.2}]
+    track $t_vss -40.5 $x_vss
     track $t_vdd -47.5 $x_vdd
     via3_at $x_b $t_b
+    via3_at $x_i $t_i
     via3_at $x_vss $t_vss
     via3_at $x_vdd $t_vdd
-
-    # Charger gate w: i passed while d is still low, pulled down by b or d
-    set y_w   [expr {$y + 4.0}]
-    set t_w   [expr {$y + 2.0}]
-    set t_iw  [expr {$y + 2.8}]
-    set t_d   [expr {$y + 5.2}]
-    set t_bw  [expr {$y + 6.2}]
-    device wp$bit sg13_lv_pmos -44.0 $y_w w 1 l 0.13 nf 1 topc 1 botc 0 guard 0
-    drop wp$bit 0 $t_iw
-    drop wp$bit 1 $t_w
-    gate_drop wp$bit $t_d
-    foreach name [list wb$bit wd$bit] x {-38.0 -36.0} gate [list $t_bw $t_d] {
-        device $name sg13_lv_nmos $x $y_w w 0.5 l 0.13 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0
-        drop1 $name 0 $t_w
-        drop1 $name 1 $t_vss
-        gate_drop $name $gate
-    }
-    via2_at -30.24 $t_iw
-    vwire m3 32.6 $y $t_d 0.4
-    track $t_iw -44.3 -30.14
-    track $t_w -44.3 [expr {$x_w + 0.2}]
-    track $t_d -44.3 32.8
-    track $t_bw -38.3 [expr {$x_b + 0.2}]
-    via3_at $x_w $t_w
-    via3_at $x_b $t_bw
 }
 
-for {set bit 0} {$bit < 3} {incr bit} { timer $bit [lindex $y_timers $bit] }
+for {set bit 0} {$bit < 3} {incr bit} { inverter $bit [lindex $y_timers $bit] }
 
 # ----------------------------------------------------------------------------
-# Vertical lines: bank code, timer outputs, supplies
+# Vertical lines: bank code, inverted bits, supplies
 # ----------------------------------------------------------------------------
 
 for {set bit 0} {$bit < 3} {incr bit} {
     set yb [lindex $y_bits $bit]
     vwire m4 [expr {-22.5 - $bit}] $y_base [expr {$yb + 0.3}] 0.4
-    vwire m4 [expr {22.5 + $bit}] [expr {[lindex $y_timers $bit] + 1.8}] [expr {$yb + 1.3}] 0.4
+    vwire m4 [expr {22.5 + $bit}] [expr {[lindex $y_timers $bit] - 1.4}] [expr {$yb + 1.3}] 0.4
 }
-vwire m4 $x_vb [expr {[lindex $y_bits 0] + 5.4}] [expr {[lindex $y_bits 2] + 5.8}] 0.4
 vwire m4 $x_vss $y_base [expr {$y_mirror - 0.2}] 1.5
 vwire m4 $x_vdd $y_base [expr {$y_tail + 3.9}] 1.5
 via3_at $x_vss [expr {$y_mirror - 0.5}]
