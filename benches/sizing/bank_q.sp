@@ -27,8 +27,10 @@ foreach band 0 7
   alter vb1 dc = ($band/7)*vddc
   alter vb2 dc = ($band/7)*vddc
   op
-  let bias_ua = -i(vdd)*1e6
-  echo "band{$band}_bias_ua = $&bias_ua"
+  let supply_ua = -i(vdd)*1e6
+  let tank_ua = -(i(vp) + i(vn))*1e6
+  echo "band{$band}_supply_ua = $&supply_ua"
+  echo "band{$band}_tank_ua = $&tank_ua"
   ac lin 1 2.6G 2.6G
   let admittance = (i(vn) - i(vp))/2
   let c_ff = imag(admittance)/(2*pi*2.6e9)*1e15
