@@ -212,8 +212,8 @@ set x_edge    80.0
 set y_tail    22.0
 set y_mirror   6.0
 set y_bits   {-54.7 -38.5 -14.0}
-set y_timers {-70.5 -82.9 -95.3}
-set y_base  -102.5
+set y_inverters {-66.5 -75.5 -84.5}
+set y_base  -89.0
 set x_cap     36.0
 set x_vss    -26.5
 set x_vdd     26.5
@@ -745,7 +745,7 @@ proc inverter {bit y} {
     via3_at $x_vdd $t_vdd
 }
 
-for {set bit 0} {$bit < 3} {incr bit} { inverter $bit [lindex $y_timers $bit] }
+for {set bit 0} {$bit < 3} {incr bit} { inverter $bit [lindex $y_inverters $bit] }
 
 # ----------------------------------------------------------------------------
 # Vertical lines: bank code, inverted bits, supplies
@@ -754,7 +754,7 @@ for {set bit 0} {$bit < 3} {incr bit} { inverter $bit [lindex $y_timers $bit] }
 for {set bit 0} {$bit < 3} {incr bit} {
     set yb [lindex $y_bits $bit]
     vwire m4 [expr {-22.5 - $bit}] $y_base [expr {$yb + 0.3}] 0.4
-    vwire m4 [expr {22.5 + $bit}] [expr {[lindex $y_timers $bit] - 1.4}] [expr {$yb + 1.3}] 0.4
+    vwire m4 [expr {22.5 + $bit}] [expr {[lindex $y_inverters $bit] - 1.4}] [expr {$yb + 1.3}] 0.4
 }
 vwire m4 $x_vss $y_base [expr {$y_mirror - 0.2}] 1.5
 vwire m4 $x_vdd $y_base [expr {$y_tail + 3.9}] 1.5
