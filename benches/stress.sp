@@ -1,6 +1,6 @@
 stress: device voltages over every MOS device of the macro
 * ============================================================================
-* stress.sp   device voltages at the band ends, vtune = VDD
+* stress.sp   device voltages through enable and band changes
 * ============================================================================
 
 .include spice/vco_core.spice
@@ -8,19 +8,30 @@ stress: device voltages over every MOS device of the macro
 .include spice/armtank.spice
 .include benches/div4_load.spice
 
+* events: en rises, band 0 to 7, band 7 to 0
+.param t_enable = 1n
+.param t_up     = 26n
+.param t_down   = 46.5n
+.param t_stop   = 67n
+.param tstep    = 5p
+
 * supply and reference
 Vdd     vdd     0       {vdd}
 Iref    vdd     iref    50u
 Rref    vdd     iref    1meg
 
-* controls, band set by the loop below
-Ven     en_src  0       {vdd}
+* The run starts from the operating point with en low, which is the state
+* after any en-low time long against the plates' 100 ns relaxation, so the
+* en rise sees the off plates fully back on their bias.
+Ven     en_src  0       pwl(0 0 {t_enable} 0 {t_enable + 75p} {vdd})
 Ren     en_src  en      100
 Vtune   tune_src 0      {vdd}
 Rtune   tune_src vtune  1k
-Vb0     b0_src  0       0
-Vb1     b1_src  0       0
-Vb2     b2_src  0       0
+
+* band 0, then 7, then 0 again, every bit with a 100 ps edge
+Vb0     b0_src  0       pwl(0 0 {t_up} 0 {t_up + 100p} {vdd} {t_down} {vdd} {t_down + 100p} 0)
+Vb1     b1_src  0       pwl(0 0 {t_up} 0 {t_up + 100p} {vdd} {t_down} {vdd} {t_down + 100p} 0)
+Vb2     b2_src  0       pwl(0 0 {t_up} 0 {t_up + 100p} {vdd} {t_down} {vdd} {t_down + 100p} 0)
 Rb0     b0_src  b0      100
 Rb1     b1_src  b1      100
 Rb2     b2_src  b2      100
@@ -31,32 +42,25 @@ Clop    outp    0       20f
 Clon    outn    0       20f
 Xload   div4 vdd 0 div4_load
 
-* The core starts enabled from its balanced operating point, so a 10 mV
-* differential kick at 0.1 ns starts each run.
-Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
+* 1 mV differential kick at the enable edge: 3.7 fC into the disabled tank
+Ikick   outn    outp    pwl(0 0 {t_enable} 0 {t_enable + 10p} 37u {t_enable + 100p} 37u {t_enable + 110p} 0)
 
-* interp writes the output on the 2 ps grid of tran, which keeps each raw
-* file at a fixed size (about 60 MB)
-.option method=gear reltol=1e-4 interp
-.csparam vddc = {vdd}
+.option method=gear reltol=1e-4
+.csparam step = {tstep}
+.csparam stop = {t_stop}
 
 .control
 set num_threads=1
 set filetype=binary
 
 * The device list is read from the expanded netlist, after signoff has put in
-* the cells that this run simulates. Every node voltage is saved, because the
-* extracted core's net names are only known from that listing. ngspice cuts
-* long model lines in the listing, which the post script does not read.
+* the cells that this run simulates. The extracted core's net names are only
+* known from that listing, so the post script writes the save list from it.
+* ngspice cuts long model lines in the listing, which the post script does not
+* read.
 listing e > stress_listing.txt
-save allv
+save `python3 $ROOT/benches/stress_post.py --save stress_listing.txt`
 
-* bands 0 and 7 at vtune = VDD, through start-up into steady oscillation
-foreach band 0 7
-  alter vb0 dc = ($band/7)*vddc
-  alter vb1 dc = ($band/7)*vddc
-  alter vb2 dc = ($band/7)*vddc
-  tran 2p 25n
-  write stress_band{$band}.raw
-end
+tran $&step $&stop
+write stress.raw
 .endc
