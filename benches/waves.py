@@ -108,33 +108,6 @@ def slowest_edge(time, value, low, high, start, stop):
     return worst
 
 
-def settling_time(time, value, step, reference, tolerance, average=4):
-    """Time from step until the frequency, averaged over a few cycles, stays
-    within tolerance of its mean over the last reference seconds."""
-    rises = crossings(time, value, 0.0, "rise")
-    rises = rises[rises >= step]
-    if len(rises) < 2 * average + 1:
-        raise WaveError(f"{len(rises)} rising crossings after the step, "
-                        f"fewer than {2 * average + 1}")
-    final_rises = rises[rises >= time[-1] - reference]
-    if len(final_rises) < average + 1:
-        raise WaveError(f"{len(final_rises)} rising crossings in the last "
-                        f"{reference:g} s, fewer than {average + 1}")
-    final = (len(final_rises) - 1) / (final_rises[-1] - final_rises[0])
-
-    # Each group of cycles is stamped at its end, so the figure is late by at
-    # most one group.
-    ends = rises[average:]
-    local = average / (ends - rises[:-average])
-    outside = np.nonzero(np.abs(local / final - 1.0) > tolerance)[0]
-    if len(outside) == 0:
-        return 0.0, final
-    last = outside[-1]
-    if ends[last] >= final_rises[0]:
-        raise WaveError("the frequency is still moving in the reference window")
-    return ends[last] - step, final
-
-
 def figure(name, number):
     if not math.isfinite(number):
         raise WaveError(f"{name} is not a finite number")

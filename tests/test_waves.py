@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import waves
 import whole_post
 import divide_post
-import band_step_post
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -173,84 +172,3 @@ def test_garbled_run_file_fails(tmp_path):
     path.write_text("vdd one\n")
     with pytest.raises(waves.WaveError):
         divide_post.read_vdd(str(path))
-
-
-# ----------------------------------------------------------------------------
-# Band-step settling
-# ----------------------------------------------------------------------------
-
-def stepped(before, after, delay=0.0, tau=0.0, step=20e-9, stop=90e-9, points=900_000):
-    """Sine whose frequency leaves before at step + delay and approaches after
-    with time constant tau."""
-    time = np.linspace(0.0, stop, points)
-    since = np.clip(time - step - delay, 0.0, None)
-    if tau > 0:
-        frequency = after + (before - after) * np.exp(-since / tau)
-    else:
-        frequency = np.where(since > 0, after, before)
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
-    return time, 0.6 * np.sin(phase)
-
-
-def test_settling_of_a_late_jump():
-    time, value = stepped(2.5e9, 2.2e9, delay=10e-9)
-    settle, final = waves.settling_time(time, value, 20e-9, 15e-9, 1e-3)
-    assert 10e-9 <= settle <= 10e-9 + 4 / 2.2e9
-    assert final == pytest.approx(2.2e9, rel=1e-5)
-
-
-@pytest.mark.parametrize("tau", [2e-9, 4e-9])
-def test_settling_of_an_exponential_scales_with_tau(tau):
-    time, value = stepped(2.5e9, 2.2e9, tau=tau)
-    settle, _ = waves.settling_time(time, value, 20e-9, 15e-9, 1e-3)
-    ideal = tau * np.log(0.3 / 2.2 / 1e-3)
-    assert ideal <= settle <= ideal + 4 / 2.2e9
-
-
-@pytest.mark.parametrize("before, after", [(2.2e9, 2.5e9), (2.5e9, 2.2e9)])
-def test_settling_in_both_directions(before, after):
-    time, value = stepped(before, after, delay=5e-9)
-    settle, final = waves.settling_time(time, value, 20e-9, 15e-9, 1e-3)
-    assert 5e-9 <= settle <= 5e-9 + 4 / 2.2e9
-    assert final == pytest.approx(after, rel=1e-5)
-
-
-def test_no_change_settles_at_once():
-    time, value = stepped(2.4e9, 2.4e9)
-    assert waves.settling_time(time, value, 20e-9, 15e-9, 1e-3)[0] == 0.0
-
-
-def test_frequency_moving_at_the_end_fails():
-    time, value = stepped(2.5e9, 2.2e9, tau=30e-9)
-    with pytest.raises(waves.WaveError, match="still moving"):
-        waves.settling_time(time, value, 20e-9, 15e-9, 1e-3)
-
-
-def test_dead_tank_has_no_settling():
-    time = np.linspace(0.0, 90e-9, 10_000)
-    with pytest.raises(waves.WaveError, match="crossings"):
-        waves.settling_time(time, np.zeros_like(time), 20e-9, 15e-9, 1e-3)
-
-
-def write_step(path, delay):
-    time, value = stepped(2.5e9, 2.2e9, delay=delay, step=band_step_post.STEP_S,
-                          points=300_000)
-    np.savetxt(path, np.column_stack((time, value)), header="time vdiff", comments="")
-
-
-@pytest.mark.parametrize("up, down", [(4e-9, 12e-9), (12e-9, 4e-9)])
-def test_band_step_reports_the_slower_direction(tmp_path, monkeypatch, capsys, up, down):
-    write_step(tmp_path / "band_step_up.txt", up)
-    write_step(tmp_path / "band_step_down.txt", down)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    band_step_post.run()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 12 <= float(printed["settle_ns"]) <= 12 + 4 / 2.2
-    assert float(printed["up_settle_ns"]) == pytest.approx(up * 1e9, abs=4 / 2.2)
-
-
-def test_band_step_without_a_run_fails(tmp_path, monkeypatch):
-    write_step(tmp_path / "band_step_up.txt", 4e-9)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(waves.WaveError, match="cannot read"):
-        band_step_post.run()
