@@ -145,11 +145,13 @@ def test_garbled_figures_fail(tmp_path, text):
         runs.read_figures(write(tmp_path / "run.log", text))
 
 
-STRESS_POST = """band0_worst_v = 1.52
-95 MOS devices under xdut, bands 0, 7
-xdut.xcore.x8 (sg13_lv_nmos) VDB band 0: 1.5201 V, within the 1.6 V limit
-xdut.xcore.x45 (sg13_lv_nmos) VDS band 7: 1.3100 V, within the 1.6 V limit
-worst_v = 1.5201
+STRESS_POST = """99 MOS devices under xdut, 65 nodes saved
+enable, 1.04 ns to 26.06 ns, worst xdut.xcore.x8 (sg13_lv_nmos) VDB enable at 11.41 ns: 1.5201 V, within the 1.6 V limit
+  plate xdut.xcore.up2p/s (bit 2, off): min 0.760 V, max 1.520 V, mean of the last 5 ns 1.163 V
+enable_worst_v = 1.5201
+xdut.xcore.x8 (sg13_lv_nmos) VDB band 7 to 0 at 46.79 ns: 1.5301 V, within the 1.6 V limit
+xdut.xcore.x45 (sg13_lv_nmos) VDS enable at 11.41 ns: 1.3100 V, within the 1.6 V limit
+worst_v = 1.5301
 """
 
 
@@ -162,11 +164,11 @@ def stress_run(tmp_path, text):
 
 def test_stress_worst_device_read(tmp_path):
     worst = runs.read_stress_worst(stress_run(tmp_path, STRESS_POST), "tt")
-    assert (worst["device"], worst["pair"], worst["band"]) == ("xdut.xcore.x8", "VDB", "0")
-    assert math.isclose(worst["volts"], 1.5201) and math.isclose(worst["limit"], 1.6)
+    assert (worst["device"], worst["pair"], worst["event"]) == ("xdut.xcore.x8", "VDB", "band 7 to 0")
+    assert math.isclose(worst["volts"], 1.5301) and math.isclose(worst["limit"], 1.6)
 
 
-@pytest.mark.parametrize("text", ["worst_v = 1.52\n", "xdut.x8 (sg13_lv_nmos) VDB band 0: 1.52 Volt\n"])
+@pytest.mark.parametrize("text", ["worst_v = 1.52\n", "xdut.x8 (sg13_lv_nmos) VDB band 0 to 7 at 1.00 ns: 1.52 Volt\n"])
 def test_stress_without_a_device_line_fails(tmp_path, text):
     with pytest.raises(runs.DatasheetError):
         runs.read_stress_worst(stress_run(tmp_path, text), "tt")

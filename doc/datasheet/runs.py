@@ -205,7 +205,8 @@ def run_figures(run, bench, corner, names):
     return {name: figures[name] for name in names}
 
 
-STRESS_LINE = re.compile(r"(?P<device>\S+) \((?P<cell>sg13_\w+)\) (?P<pair>V[GDS][SDB]) band (?P<band>\d): "
+STRESS_LINE = re.compile(r"(?P<device>\S+) \((?P<cell>sg13_\w+)\) (?P<pair>V[GDS][SDB]) "
+                         r"(?P<event>enable|band 0 to 7|band 7 to 0) at (?P<at>[\d.]+) ns: "
                          r"(?P<volts>[\d.]+) V, (?P<state>over|within) the (?P<limit>[\d.]+) V limit")
 
 

@@ -318,29 +318,34 @@ def band_step_text(src):
         opens 50 ns to 100 ns later, so a band change must settle within the
         project's own limit of 20 ns. The band_step run steps every band bit together
         while the tank oscillates at vtune = VDD/2 and times the change until the
-        frequency, averaged over four cycles, stays within 0.1% of its final value
+        frequency, averaged over four cycles, stays within 0.1% of its settled value.
+        The settled value is taken from an exponential fit to the frequency from
+        20 ns to 50 ns after the step, so a slow tail of the plate level counts
         (run R1)."""), "", table(["Corner", "Band 0 to 7", "Band 7 to 0"], rows), ""])
 
 
 def stress_text(src):
     limit = src.specs["stress"]["max"]
-    stress = src.per_corner(src.rows, "stress", ["band0_worst_v", "band7_worst_v"])
+    names = ["enable_worst_v", "up_worst_v", "down_worst_v", "band7_worst_v"]
+    stress = src.per_corner(src.rows, "stress", names)
     rows = []
     for corner, figures in stress.items():
         worst = read_stress_worst(src.rows, corner)
-        rows.append([corner, f"{figures['band0_worst_v']:.3f} V", f"{figures['band7_worst_v']:.3f} V",
-                     f"{worst['device']} ({worst['cell']}), {worst['pair']}, band {worst['band']}"])
+        rows.append([corner] + [f"{figures[name]:.3f} V" for name in names] +
+                    [f"{worst['device']} ({worst['cell']}), {worst['pair']}, {worst['event']}"])
     return "\n".join([heading("4.6 Device voltages", "-"), "", paragraph(f"""
         The PDK's MOS model cards give every sg13_lv device a safe operating area of
         {limit:g} V on each of VGS, VGD, VGB, VDS, VDB and VSB, and signoff does not
         check voltages across devices. The stress run holds the macro with its loads
-        in band 0 and band 7 at vtune = VDD, where the swing is largest, through
-        start-up into steady oscillation, and takes the peak of the six voltages of
-        every MOS device of the macro from the expanded netlist of the same run
-        (run R1). The project's own row holds the worst at {limit:g} V at every corner.
-        The worst of each band and the device that sets it are given below, with the
+        at vtune = VDD, where the swing is largest. It starts with en low, raises en
+        in band 0, changes the band from 0 to 7 and back to 0, and takes the peak of
+        the six voltages of every MOS device of the macro over each event and at
+        least 20 ns after it, from the expanded netlist of the same run (run R1).
+        Band 7 is also read on its own over the 5 ns before it ends. The project's
+        own row holds the worst at {limit:g} V at every corner. The worst of each
+        event and the device that sets the figure are given below, with the
         extracted core's device names."""), "",
-        table(["Corner", "Band 0", "Band 7", "Worst device"], rows), ""])
+        table(["Corner", "En rise", "Band 0 to 7", "Band 7 to 0", "Band 7", "Worst device"], rows), ""])
 
 
 def pushing_text(src):
