@@ -309,6 +309,7 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS        := ss_cold ss_cold_highv ff_hot_lowv ss_hot_fastpass \
                     ss_cold_fastpass ff_cold_slowpass ff_hot_slowpass
 CROSSINGS_WHOLE  := ff_hot_lowv
+CROSSINGS_BANK   := ff_cold_highcap ss_cold_lowcap ss_cold_fastpass
 
 .PHONY: mc crossings
 
@@ -330,12 +331,18 @@ mc: all
 	done; \
 	exit $$status
 
-crossings: all
+# The bank's own corners left CI, so stress, band_step and coverage run there
+# on the drawn core, and this target is run again whenever the bank or the
+# tank wiring changes.
+crossings: all layout-draw
 	mkdir -p build/crossings
 	status=0; \
 	corners=$$(echo $(CROSSINGS) | tr ' ' ','); \
-	for run in "swing $$corners" "startup $$corners" "band_step $$corners" \
-	           "divide_drive $$corners" "whole $(CROSSINGS_WHOLE)"; do \
+	bank=$$(echo $(CROSSINGS_BANK) | tr ' ' ','); \
+	both=$$(echo $(sort $(CROSSINGS) $(CROSSINGS_BANK)) | tr ' ' ','); \
+	for run in "swing $$corners" "startup $$corners" "band_step $$both" \
+	           "divide_drive $$corners" "whole $(CROSSINGS_WHOLE)" \
+	           "stress $$bank" "coverage $$bank"; do \
 	    set -- $$run; \
 	    command="signoff sim -j $(SIM_JOBS) $(CROSSINGS_CONFIG) $$1 --corner $$2 --samples 0"; \
 	    { echo "# $$(date -u '+%Y-%m-%d %H:%M UTC')  $$command"; \

@@ -10,7 +10,8 @@ REF_HZ = 20e6
 WINDOWS = (4, 64, 1024, 16384)
 
 # Tank frequency at vtune = VDD/2 in GHz (band 0, band 7), extracted core
-# with the prescaler chain: divide_core at every corner of the configuration.
+# with the prescaler chain: divide_core at the five sign-off corners and at
+# the three crossings of the bank (benches/crossings.toml).
 TUNING = {
     "tt":               (2.6973, 2.1745),
     "ss_hot":           (2.7804, 2.1604),

@@ -8,7 +8,7 @@ from .runs import DatasheetError, model_frequency_hz, stamp_text
 import waves
 
 
-CORNER_COLOURS = {"tt": "#1f5fa8", "ss_hot_lowcap": "#c0392b", "ff_cold_highcap": "#27864a"}
+CORNER_COLOURS = {"tt": "#1f5fa8", "ss_hot_lowcap": "#c0392b", "ff_cold": "#27864a"}
 
 
 def pyplot():

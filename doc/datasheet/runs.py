@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 CONFIG = "signoff/armtank.toml"
 BANDS = range(8)
 TUNING_POINTS = 7
-TUNING_CORNERS = ("tt", "ss_hot_lowcap", "ff_cold_highcap")
+TUNING_CORNERS = ("tt", "ss_hot_lowcap", "ff_cold")
 WINDOW_CYCLES = (4, 64, 1024, 16384)
 REFERENCE_HZ = 20e6
 SCREEN_BANDS = (0, 7)

@@ -184,10 +184,8 @@ def section_conditions(src):
         all."""), "",
         paragraph("""
         The figures are given at the corners below. The first four are the
-        specification's. ss_hot_lowcap, ss_cold_lowcap and ff_cold_highcap set the MIM
-        capacitors against the varactor's oxide, and ss_cold_fastpass sets fast
-        passives against slow transistors, where the bank's plate-charge timer is
-        shortest."""), "",
+        specification's. ss_hot_lowcap sets the MIM capacitors against the
+        varactor's oxide and bounds the low end of the coverage."""), "",
         table(["Corner", "MOS", "VDD", "Temperature", "Resistors", "Capacitors"], corner_rows), ""])
 
 
@@ -237,15 +235,15 @@ def coverage_text(src):
         contiguous span through 2.44 GHz. The span at each corner is given below, with
         its margins against the specification's limits (run R1)."""), "",
         table(["Corner", "Low end", "Margin", "High end", "Margin"], rows), "", paragraph(f"""
-        Figure {src.figure_number['tuning']} gives the tuning curve of every band at tt
-        and at the two corners of
-        the lowest and highest frequencies, each from seven vtune points of run R3.
+        Figure {src.figure_number['tuning']} gives the tuning curve of every band at tt,
+        at ss_hot_lowcap, the corner of the highest frequencies, and at ff_cold, the
+        corner of the lowest high end, each from seven vtune points of run R3.
         The table below gives the curves at tt. The gain is the mean over 0 V to
         VDD."""), "",
         table(["Band", "vtune 0 V (GHz)", "VDD/2 (GHz)", "VDD (GHz)", "Gain (MHz/V)"], band_rows), "",
         figure_block("datasheet_tuning.png", "100%", paragraph(f"""
             Figure {src.figure_number['tuning']}. Tank frequency against vtune, bands 0 to 7, at tt, ss_hot_lowcap
-            and ff_cold_highcap, from {src.extra.caption()}, on the extracted core.""")
+            and ff_cold, from {src.extra.caption()}, on the extracted core.""")
             .replace("\n", "\n   ")), ""])
 
 
