@@ -30,9 +30,10 @@ Clop    outp    0       20f
 Clon    outn    0       20f
 Xload   div4 vdd 0 div4_load
 
-* The core starts enabled from its balanced operating point, so a 10 mV
-* differential kick at 0.1 ns starts each run.
-Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
+* The core starts enabled from its balanced operating point. A 15 mA
+* differential kick of 0.1 ns puts the tank near its final swing, so the
+* frequency is read from 4 ns on instead of after 10 ns of growth.
+Ikick   outn    outp    pulse(0 15m 0.1n 10p 10p 0.1n 1)
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -53,31 +54,40 @@ foreach band 0 1 2 3 4 5 6 7
   let bit2[$band] = floor($band/4)
   let found[$band] = 0
 end
+let settle = vector(16)*0
 
 * every band at vtune 0 V (low end) and VDD (high end)
+* The 2.5 ps step reads each band within 0.04% of a 2 ps step, while 3 ps
+* reads it up to 0.05% low.
 foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0[$band]*vddc
   alter vb1 dc = bit1[$band]*vddc
   alter vb2 dc = bit2[$band]*vddc
   foreach end 0 1
     alter vtune dc = $end*vddc
-    tran 2p 16n 0 2p
+    tran 2.5p 10.5n 0 2.5p
     let vdiff = v(outp) - v(outn)
     let tstart = 0
+    let tmiddle = 0
     let tstop = 0
-    meas tran tstart when vdiff=0 rise=2 from=10n
-    meas tran tstop when vdiff=0 rise=12 from=10n
+    meas tran tstart when vdiff=0 rise=2 from=4n
+    meas tran tmiddle when vdiff=0 rise=7 from=4n
+    meas tran tstop when vdiff=0 rise=12 from=4n
     if tstart > 0
-      if tstop > tstart
-        let ghz = 10/(tstop - tstart)/1e9
-        if $end = 0
-          echo "band{$band}_lo_ghz = $&ghz"
-          let flow[$band] = ghz
-        else
-          echo "band{$band}_hi_ghz = $&ghz"
-          let fhigh[$band] = ghz
+      if tmiddle > tstart
+        if tstop > tmiddle
+          let ghz = 10/(tstop - tstart)/1e9
+          let slot = 2*$band + $end
+          let settle[slot] = abs((tstop - tmiddle)/(tmiddle - tstart) - 1)*100
+          if $end = 0
+            echo "band{$band}_lo_ghz = $&ghz"
+            let flow[$band] = ghz
+          else
+            echo "band{$band}_hi_ghz = $&ghz"
+            let fhigh[$band] = ghz
+          end
+          let found[$band] = found[$band] + 1
         end
-        let found[$band] = found[$band] + 1
       end
     end
   end
@@ -116,4 +126,8 @@ if hit > 0
   echo "low_ghz = $&low"
   echo "high_ghz = $&high"
 end
+
+* largest change of the period between the two halves of a window
+let drift = vecmax(settle)
+echo "settle_pct = $&drift"
 .endc
