@@ -32,9 +32,10 @@ Clop    outp    vss     20f
 Clon    outn    vss     20f
 Xload   div4 vdd vss div4_load
 
-* The core starts enabled from its balanced operating point, so a 10 mV
-* differential kick at 0.1 ns starts each run.
-Ikick   outn    outp    pulse(0 100u 0.1n 10p 10p 0.2n 1)
+* The core starts enabled from its balanced operating point. A 15 mA
+* differential kick of 0.1 ns puts the tank near its final swing, so the
+* division is read from 4 ns on instead of after 12 ns of growth.
+Ikick   outn    outp    pulse(0 15m 0.1n 10p 10p 0.1n 1)
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -57,7 +58,7 @@ foreach tag b0_mid b1_mid b2_mid b3_mid b4_mid b5_mid b6_mid b7_mid b0_high b7_l
   alter Vb1 dc = (floor(band/2) - 2*floor(band/4))*vddc
   alter Vb2 dc = floor(band/4)*vddc
   alter Vtune dc = tunes[k]*vddc
-  tran 2p 24n 10n
+  tran 3p 16n 3.5n
   let vdiff = v(outp) - v(outn)
   let div4 = v(div4)
   wrdata divide_{$tag}.txt vdiff div4

@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves
 
 RUNS = [(band, "mid") for band in range(8)] + [(0, "high"), (7, "low")]
-START_S = 12e-9
-STOP_S = 24e-9
+START_S = 4e-9
+STOP_S = 16e-9
 TOLERANCE = 0.01
 
 
