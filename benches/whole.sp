@@ -42,9 +42,13 @@ Xload   div4 vdd vss div4_load
 Ikick   outn    outp    pwl(0 0 1n 0 1.05n 20u 1.1n 0)
 
 * counter: 20 MHz reference, reset release, test_en, window 4
-Vref    ref     0       pulse(0 {vdd} 5n 100p 100p 24.9n 50n)
+* Two 1 ns reference pulses clock the reset synchroniser, so that the 20 MHz
+* reference starts at edge k (10 ns) and the gate opens at 60 ns, once the
+* tank runs at its final swing.
+Vref    ref_clk 0       pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+Vsync   ref     ref_clk pwl(0 0 3n 0 3.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 7n {vdd} 7.1n 0)
 Vrst    rst     0       pwl(0 0 2n 0 2.1n {vdd})
-Vten    ten     0       pwl(0 0 60n 0 60.1n {vdd})
+Vten    ten     0       pwl(0 0 8n 0 8.1n {vdd})
 Vw1     w1      0       0
 Vw0     w0      0       0
 Abits   [div4 ref rst ten w1 w0] [d_div4 d_ref d_rst d_ten d_w1 d_w0] to_bits
@@ -67,7 +71,8 @@ Alevels [d_done d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 
 set num_threads=1
 save v(outp) v(outn) v(div4) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19)
-tran 2p 410n
+* Nothing before 55 ns is kept, because the post script reads the gate alone.
+tran 3p 314n 55n 3p
 
 * count at done; without done nothing is printed and the post script fails
 let half = vddc/2

@@ -8,8 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves
 
-GATE_OPEN_S = 155e-9
-GATE_CLOSE_S = 355e-9
+GATE_OPEN_S = 60e-9
+GATE_CLOSE_S = 260e-9
 
 
 def read_count(path):

@@ -116,7 +116,7 @@ def whole_table(tank_hz, stop=450e-9, points=400_000, vdd=1.2):
 
 
 def test_count_error_is_zero_for_the_right_count():
-    figures = whole_post.judge(whole_table(2.44e9), {"count": 122, "done_ns": 425, "vdd": 1.2})
+    figures = whole_post.judge(whole_table(2.44e9), {"count": 122, "done_ns": 310, "vdd": 1.2})
     assert figures["freq_ghz"] == pytest.approx(2.44, rel=1e-3)
     assert figures["divide_ratio"] == pytest.approx(4.0, rel=1e-3)
     assert figures["count_error"] < 0.1
@@ -124,7 +124,7 @@ def test_count_error_is_zero_for_the_right_count():
 
 @pytest.mark.parametrize("count", [61, 244, 106])
 def test_count_error_shows_a_wrong_count(count):
-    figures = whole_post.judge(whole_table(2.44e9), {"count": count, "done_ns": 425, "vdd": 1.2})
+    figures = whole_post.judge(whole_table(2.44e9), {"count": count, "done_ns": 310, "vdd": 1.2})
     assert figures["count_error"] > 15
 
 
