@@ -559,7 +559,7 @@ proc bank_bit {bit yb} {
     global x_cap x_vss x_vdd x_outp x_edge strap_rows unit_w unit_l w_finger
     set n [expr {1 << $bit}]
     set y_nmos [expr {$yb - 2.5}]
-    set y_pmos [expr {$yb + 3.0}]
+    set y_tie  [expr {$yb + 3.0}]
 
     # The switch grows downwards with its fingers, so its gate strip stays
     # clear of the vias on t_b.
@@ -585,8 +585,8 @@ proc bank_bit {bit yb} {
     set w_pair [expr {0.51 * 2 * $n + 0.3}]
     set x_down [expr {$x_tie + 1.3 + $w_small / 2.0}]
     set x_gate [expr {1.5 + $w_pair / 2.0}]
-    set x_fast [expr {$x_gate + $w_pair + 0.8}]
-    set x_hold [expr {$x_fast + $w_pair / 2.0 + 2.14}]
+    set x_stub [expr {$x_gate + $w_pair + 0.8}]
+    set x_stubs [expr {$x_stub + $w_pair / 2.0 + 2.14}]
     set x_res  [expr {$x_gate + $w_pair / 2.0 + 4.0}]
     set l_res  5.0
     set x_head [expr {$l_res / 2.0 + 0.24}]
@@ -603,9 +603,9 @@ proc bank_bit {bit yb} {
             set r [inner $name $k $side]
             drop1 $name $k [expr {$r % 2 == 0 ? $own : $t_switch([expr {-$side}])}]
         }
-        # gate stubs between those of the PMOS band above
-        set places [list [expr {($x_gate + $x_fast) / 2.0}] [expr {($x_fast + $x_hold) / 2.0}]]
-        for {set x [expr {$x_hold + 1.6}]} {$x < $x_switch} {set x [expr {$x + 2.5}]} { lappend places $x }
+        # gate stubs clear of the tie NMOS and the rppd ends above
+        set places [list [expr {($x_gate + $x_stub) / 2.0}] [expr {($x_stub + $x_stubs) / 2.0}]]
+        for {set x [expr {$x_stubs + 1.6}]} {$x < $x_switch} {set x [expr {$x + 2.5}]} { lappend places $x }
         foreach x $places {
             if {$x < $x_switch - 0.3} { gate_drop $name $t_b [expr {$side * $x}] }
         }
@@ -627,7 +627,7 @@ proc bank_bit {bit yb} {
 
         # tie NMOS, gate on the bottom: tank on odd columns from the axis
         set name tt$bit$s
-        device $name sg13_lv_nmos [expr {$side * $x_gate}] $y_pmos w 0.5 l 0.13 nf $n \
+        device $name sg13_lv_nmos [expr {$side * $x_gate}] $y_tie w 0.5 l 0.13 nf $n \
             topc 0 botc 1 guard 0 conn_gates 1 viasrc 0 viadrn 0
         for {set k 0} {$k <= $n} {incr k} {
             drop1 $name $k [expr {[inner $name $k $side] % 2 == 0 ? $t_r : $t_tank}]
