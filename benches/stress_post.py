@@ -22,9 +22,9 @@ ENABLE = "en"
 BITS = ("b0", "b1", "b2")
 
 # Every event window must hold at least WINDOW_S, and the three bits must
-# cross within BIT_SKEW_S of each other. The steady band 7 is read over
-# STEADY_S that ends STEADY_GAP_S before the bits fall, since the switches
-# start to turn off before the bits cross mid-rail.
+# cross within BIT_SKEW_S of each other. The steady bands 0 and 7 are read
+# over STEADY_S that ends STEADY_GAP_S before the bits rise or fall, since
+# the switches start to move before the bits cross mid-rail.
 WINDOW_S = 20e-9
 BIT_SKEW_S = 1e-9
 STEADY_S = 5e-9
@@ -309,9 +309,10 @@ def run():
         waves.figure(f"{prefix}_worst_v", worst(event_found)["scaled"])
         found += event_found
 
-    steady = (windows[1][1] - STEADY_GAP_S - STEADY_S, windows[1][1] - STEADY_GAP_S)
-    waves.figure("band7_worst_v", worst(stresses(devices, time, voltages, steady,
-                                                 "band 7", path))["scaled"])
+    for band, end in ((0, windows[1][0]), (7, windows[1][1])):
+        steady = (end - STEADY_GAP_S - STEADY_S, end - STEADY_GAP_S)
+        waves.figure(f"band{band}_worst_v", worst(stresses(devices, time, voltages, steady,
+                                                           f"band {band}", path))["scaled"])
 
     ranked = worst_by_device(found)
     for entry in ranked[:SHOWN]:

@@ -71,13 +71,13 @@ def plate(spikes=()):
 
 
 # Bank switches between plates pa and na of each bit, with gates on the bits,
-# a hold pull-up from vb, and a load buffer outside the macro that must not
-# count.
+# a plate tie from the tank gated by the inverted bit 0, and a load buffer
+# outside the macro that must not count.
 DEVICES = [
     ("xdut.xcore.x1", "sg13_lv_nmos", ["xdut.xcore.pa0", "b0", "xdut.xcore.na0", "0"]),
     ("xdut.xcore.x2", "sg13_lv_nmos", ["xdut.xcore.pa1", "b1", "xdut.xcore.na1", "0"]),
     ("xdut.xcore.x3", "sg13_lv_nmos", ["xdut.xcore.pa2", "b2", "xdut.xcore.na2", "0"]),
-    ("xdut.xcore.x4", "sg13_lv_pmos", ["xdut.xcore.pa0", "b0", "xdut.xcore.vb", "vdd"]),
+    ("xdut.xcore.x4", "sg13_lv_nmos", ["xdut.xcore.tank", "xdut.xcore.i0", "xdut.xcore.pa0", "0"]),
     ("xdut.xcore.x5", "sg13_lv_nmos", ["vdd", "en", "xdut.xcore.tail", "0"]),
     ("xload.xroot.x1", "sg13_lv_nmos", ["tree", "in", "0", "0"]),
 ]
@@ -87,7 +87,8 @@ def run_nodes(spikes=None):
     """Node voltages of the run; spikes maps a node to its (time, level) list."""
     spikes = spikes or {}
     nodes = {"vdd": np.full_like(TIME, VDD), "en": edge(ENABLE, width=75e-12),
-             "xdut.xcore.vb": np.full_like(TIME, 0.84), "xdut.xcore.tail": np.full_like(TIME, 0.3)}
+             "xdut.xcore.tank": 0.6 + 0.4 * np.sin(2 * np.pi * FREQUENCY * TIME),
+             "xdut.xcore.i0": VDD - band_bit(), "xdut.xcore.tail": np.full_like(TIME, 0.3)}
     for bit in range(3):
         nodes[f"b{bit}"] = band_bit()
         for side in ("pa", "na"):
@@ -119,7 +120,7 @@ def test_worst_of_each_event(tmp_path):
     assert printed["up_worst_v"] == pytest.approx(1.50)
     assert printed["down_worst_v"] == pytest.approx(1.55)
     assert printed["worst_v"] == pytest.approx(1.55)
-    assert "5 MOS devices under xdut, 13 nodes saved" in text
+    assert "5 MOS devices under xdut, 14 nodes saved" in text
     assert "xdut.xcore.x3 (sg13_lv_nmos) VGD band 7 to 0 at 50.00 ns: 1.5500 V, within the 1.6 V limit" in text
     assert "devices over their limit: 0" in text
 
@@ -130,6 +131,17 @@ def test_steady_band_7(tmp_path):
     code, printed, _ = run_script(tmp_path)
     assert code == 0
     assert printed["band7_worst_v"] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("early, late", [(1.45, 1.35), (1.35, 1.45)])
+def test_steady_band_0(tmp_path, early, late):
+    # Steady band 0 is the 5 ns that ends 0.5 ns before the bits cross
+    # mid-rail at 26.05 ns, so 25 ns is inside it and 19 ns is not.
+    write_run(tmp_path, nodes=run_nodes({"xdut.xcore.pa1": [(19e-9, early), (25e-9, late)]}))
+    code, printed, _ = run_script(tmp_path)
+    assert code == 0
+    assert printed["band0_worst_v"] == pytest.approx(late)
+    assert printed["enable_worst_v"] == pytest.approx(max(early, late))
 
 
 def test_event_window_over_the_limit(tmp_path):
@@ -165,7 +177,7 @@ def test_hv_limits(tmp_path):
     nodes = run_nodes()
     nodes["xdut.xcore.vg"] = np.full_like(TIME, 2.4)
     nodes["xdut.xcore.hv"] = np.full_like(TIME, 1.7)
-    del nodes["xdut.xcore.vb"], nodes["xdut.xcore.tail"]
+    del nodes["xdut.xcore.tank"], nodes["xdut.xcore.i0"], nodes["xdut.xcore.tail"]
     write_run(tmp_path, devices, nodes)
     code, printed, text = run_script(tmp_path)
     assert code == 0, text
