@@ -16,6 +16,10 @@ Vb1     b1      0       dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 Vb2     b2      0       dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 Xbank   outp outn b0 b1 b2 vdd 0 cap_bank
 
+* bit-0 tie rppd alone, 0.1 V across it
+Vres    res     0       dc 0.1
+Xres    res     0       0       rppd  w=0.5u l=5u
+
 .csparam vddc = {vdd}
 .csparam cmc = {cm}
 
@@ -37,6 +41,14 @@ foreach band 0 7
     let tie2_nmos_kohm = 1e-3/@n.xbank.xtp2.nsg13_lv_nmos[gds]
     echo "tie0_nmos_kohm = $&tie0_nmos_kohm"
     echo "tie2_nmos_kohm = $&tie2_nmos_kohm"
+    let tie0_rppd_kohm = -0.1/i(vres)*1e-3
+    echo "tie0_rppd_kohm = $&tie0_rppd_kohm"
+  end
+  if $band = 7
+    let switch0_ohm = 1/@n.xbank.xsw0.nsg13_lv_nmos[gds]
+    let switch2_ohm = 1/@n.xbank.xsw2.nsg13_lv_nmos[gds]
+    echo "switch0_ohm = $&switch0_ohm"
+    echo "switch2_ohm = $&switch2_ohm"
   end
   ac lin 1 2.6G 2.6G
   let admittance = (i(vn) - i(vp))/2
