@@ -17,8 +17,8 @@ RECORD_S = 50e-9
 # The settled frequency is f_inf of f(t) = f_inf + a exp(-t/tau), fitted to
 # the per-cycle frequency from FIT_START_S after the step to the end of the
 # run, with tau on a fixed grid. A mean over the last cycles would take most
-# of a slow tail of the plate or bias levels into the reference, and a tail
-# that the fit finds counts in the settling time.
+# of a slow tail of the plate level into the reference, and a tail that the
+# fit finds counts in the settling time.
 FIT_START_S = 20e-9
 TAUS_S = np.geomspace(1e-9, 1e-6, 61)
 
