@@ -55,33 +55,36 @@ tail_mirror    PMOS diode, tail, ipre branch           40, 500 and 10 um / 0.3 u
 tail_mirror    enable switch, gate pull-up             8 um and 1 um / 0.13 um
 cap_bank       unit: two MIM plates, switch            18 um x 14 um, 61.76 um / 0.13 um
 cap_bank       plate pull-downs, a unit                1 um / 0.13 um
-cap_bank       plate hold pull-ups, from vb            0.5 um / 1.5 um
-cap_bank       plate chargers, NMOS, a unit            4 um / 0.13 um, 2 um fingers
-cap_bank       charger timer, a bit                    rppd 0.5 um x 60 um, MIM 10 um x 10 um
-cap_bank       charger gate, a bit                     PMOS 1 um, two NMOS 0.5 um, all 0.13 um
-cap_bank       bias line vb                            rppd 0.5 um x 17 um and x 40 um, NMOS 5 um / 5 um
+cap_bank       plate tie NMOS, a unit                  0.5 um / 0.13 um
+cap_bank       plate tie rppd, a unit                  0.5 um x 5 um
+cap_bank       bit inverter, a bit                     PMOS 1 um, NMOS 0.5 um, both 0.13 um
 varactor_pair  four sg13_hv_svaricap cells             w 9.74 um, l 0.8 um, Nx 10
 coil           synthesized spiral, L=1.87n target      1.867 nH, Q 10.18 at 2.4 GHz
 =============  ======================================  ======================================
 
-The bank holds the plates of a switched-off unit on a bias line vb at
-0.70 VDD through small PMOS pull-ups, and the plates of a switched-on unit at
-VSS. The plates of an off unit follow the tank through about 0.92 of its
-swing, so vb is chosen to keep their peaks under the kit's 1.6 V device
-limits and their troughs above 0.3 V, where the switch stays off and its
-junctions reverse-biased (section 1.4, device voltages). vb comes from an
-rppd divider (17 um over 40 um, 41 uA at 1.2 V, 6.1 kOhm source resistance)
-with a 0.3 pF NMOS capacitor against the ripple that the hold pull-ups
-rectify. A band change must settle within 20 ns (section 1.3.4), so the
-plates are moved by stronger devices than the ones that hold them. The
-pull-downs are strong, because they conduct only while the switch beside them
-conducts and add nothing to the tank loss. A pull-up must stay weak in the off
-state, where it loads the plate, so a falling bit charges its plates through
-an NMOS follower from VDD on each plate. The follower's gate w is driven high
-only while the bit is low and an RC-delayed inverse of the bit (d) is still
-low, that is for about 4 ns after the bit falls (3.9 ns at tt). The follower stops by
-itself about one threshold under VDD, close to vb, and is off in both steady
-states, so the plates are never driven to VDD.
+The plates of a switched-off unit are tied to their own tank node through an
+NMOS of least width, gated by the inverted bit, in series with an rppd. Their
+DC level is therefore the tank's common mode at all times, near VSS while en
+is low and about 0.43 V in oscillation at vtune = VDD. An enable edge or a
+common-mode step moves tank and plates together, and no charge is left
+across the MIM. A tie carries only the difference between its tank node and
+its plate, so it loads the tank little, and the bank draws no DC current.
+In steady oscillation the off plates follow the tank through their MIM
+within about -0.03 V to 1.0 V, so the switch stays off. The plates of a
+switched-on unit sit at VSS through the pull-downs, which share the switch's
+gate.
+
+The tie NMOS is on the tank side and of least width, because its channel sits
+on the tank node with its gate at AC ground and adds to the band 0
+capacitance. When a bit falls, the plates start from VSS and swing down to
+about -0.6 V for the first cycles. The rppd (2.7 kOhm a unit at tt) then takes
+most of the difference to the tank node, which keeps the tie NMOS's gate
+voltages under 1.6 V. The widths of the tie NMOS and rppd scale with the units
+of the bit, so the plates of every bit settle with the same time constant
+(3.5 ns at tt). When a bit rises, the switch conducts as early as the
+pull-downs, because the off plates sit at the tank's common mode, and it
+collapses the swing before the plate level falls. Section 1.4.1 gives the
+bank's figures.
 
 1.2 Sizing
 ----------
@@ -302,8 +305,8 @@ four cycles (1.8 ns). Both directions run, band 0 to 7 (up) and 7 to 0
 corner. The figures below are from ``make sim BENCH=band_step CORNER=...`` on
 the schematic with the first timed pull-up pair (2 um a unit). Chapter 7
 gives the crossing that made it 4 um, and chapter 5 the figures of that bank
-on the drawn core. Section 1.4.1 gives the present bank, with its plates on
-vb and NMOS chargers, on the drawn core.
+on the drawn core. The bank with plate ties of section 1.1 needs no timed
+device, since each tie conducts both ways at all times.
 
 =================  ===========  =============  ================================
 Corner             up           down           source
@@ -362,19 +365,43 @@ Band change at slow cold with fast passives
    Cause: with best-case rppd and MIM the pull-up timer is a fifth shorter,
    and slow cold PMOS left the plates short of VDD when it ended, so band 7
    to 0 settled in 20.30 ns at ss, 1.14 V, -40 C (make crossings). Fix: the
-   timed pull-up pair doubled to 4 um a unit, 3.68 ns there; the case is a
-   corner of the sign-off configuration. The pair has since given way to
-   the NMOS chargers of the next entry, 8.19 ns there on the drawn core.
+   timed pull-up pair doubled to 4 um a unit, 3.68 ns there. The pair later
+   gave way to the NMOS chargers of the next entry, 8.19 ns there on the
+   drawn core, and those to the plate ties, which need no timer. The case
+   stays among the bank's crossings of ``make crossings``.
 
 Device voltages in the bank
    Cause: the plates of a switched-off unit sat at VDD and follow the tank
    through about 0.92 of its swing, so in band 0 at vtune = VDD they peaked
    at 1.69 V at ff_cold. The switch's drain-to-gate and drain-to-bulk
    voltages, and those of the pull-downs and hold pull-ups beside it, went
-   over the 1.6 V limits of the kit's sg13_lv cards. Fix: the off plates sit
-   on the bias line vb at 0.70 VDD, and the timed PMOS pair that charged
-   them to VDD was replaced by an NMOS follower on each plate, which stops
-   by itself near vb (section 1.4.1).
+   over the 1.6 V limits of the kit's sg13_lv cards. Fix: the off plates sat
+   on a bias line vb at 0.70 VDD, and the timed PMOS pair that charged them
+   to VDD was replaced by an NMOS follower on each plate, which stopped by
+   itself near vb. The next entry gives how that bank failed.
+
+Bank bias through enables and band changes
+   Cause: the off plates were held on vb, a fixed level from one shared
+   source through weak hold pull-ups, and not relative to the tank, so every
+   common-mode move of the tank was stored across the MIM and relaxed with
+   the hold pull-ups' time constant of about 100 ns. With en low the NMOS
+   pair discharges the tank to about 0 V, and when en rose the tank's common
+   mode climbed to about 0.43 V and carried the off plates with it (band 0,
+   vtune = VDD: 1.726 V at ff_cold and 1.661 V at ss_cold on the extracted
+   core, over 1.6 V for about 40 ns after every enable). After a band change
+   from 7 to 0 the NMOS follower conducted at every trough of the plate and
+   charged it as a peak rectifier, which also pumped vb (bit-2 plate 1.642 V
+   at ff_cold_highcap on the schematic, still 1.59 V 50 ns later). When a
+   bit rose, the plates dipped to about -0.5 V while the switch's gate was
+   already at VDD, which put about 1.76 V across the switch, the follower
+   and the hold pull-up. The stress bench of that time ran only steady bands
+   from start-up and saw none of this (design review, section "Review of the
+   biased bank and the CI time"). Fix: each off plate is tied to its own tank
+   node through a least-width NMOS gated by the inverted bit and an rppd
+   (section 1.1), and the bias line, hold pull-ups, followers and timers are
+   gone. The stress bench now runs an en rise and a band change each way
+   while the tank oscillates, and the bank's own devices stay at or below
+   1.428 V over every event (section 1.4.1).
 
 Gate resistance
    Cause: the NMOS pair's 50 um fingers, contacted at one end, carry about
@@ -383,93 +410,132 @@ Gate resistance
    extraction sees. Fix: 25 um fingers contacted at both ends, 1.1% of the
    period at the worst-case sheet resistance.
 
-1.4.1 Bank device voltages
+1.4.1 Bank with plate ties
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section were taken on the bank with 14 um squares and
-five varactor cells, before the coverage work of section 1.6.9, which gives
-the same checks on the present core.
+The bank alone is measured by the sizing deck benches/sizing/bank_q.sp
+(``signoff sim benches/sizing/sizing.toml bank_q --corner C``, schematic,
+commit fec557b, 2026-12-26 05:51 UTC). Both tank nodes sit at 0.43 V, the
+running tank's common mode at vtune = VDD. An operating point gives the DC
+currents and the resistance of the tie and switch devices, an .ac run at
+2.6 GHz gives the differential C and Q of bands 0 and 7, and a transient
+steps the bits from band 7 to 0 at 2 ns with the tank held and integrates the
+tie currents over 60 ns. The former bank on vb was run in the same way from
+its netlist of commit 7f68671, with a copy of the deck that leaves out the tie
+readings. The figures of both are given below.
 
-The voltages were read by a deck outside the benches (the coverage bench's
-macro and loads, band 0, vtune = VDD, 20 ns transient with the kick of the
-benches), which takes the six terminal voltages of every MOS device of
-vco_core over 14 ns to 20 ns and reports the worst. The plates of an off unit
-sit 0.08 V (ff_cold) to 0.13 V (ss_cold) under vb on average, because the hold
-pull-ups conduct more while the plate is the higher terminal and rectify the
-swing into vb. The figures are given below (worst device and terminal pair,
-range of the bit-2 plate).
+==================================  ============  ============  ============
+Figure                              tt            ss_hot        ff_cold
+==================================  ============  ============  ============
+band 0 C, bank on vb                119.4 fF      122.5 fF      116.4 fF
+band 0 C, plate ties                121.3 fF      123.2 fF      119.6 fF
+band 0 Q, bank on vb                102.1         144.4         70.8
+band 0 Q, plate ties                440.5         647.9         296.0
+band 7 C, bank on vb                1330.4 fF     1461.3 fF     1198.6 fF
+band 7 C, plate ties                1331.7 fF     1462.6 fF     1199.8 fF
+band 7 Q, bank on vb                31.36         22.61         41.14
+band 7 Q, plate ties                31.38         22.63         41.18
+switch on, a unit, both banks       10.23 Ohm     12.93 Ohm     8.64 Ohm
+supply current, bank on vb          41.06 uA      35.12 uA      48.28 uA
+supply current, plate ties          0.14 nA       0.18 nA       0.17 nA
+tie NMOS, a unit                    5.67 kOhm     10.82 kOhm    3.49 kOhm
+tie rppd, a unit                    2.68 kOhm     2.96 kOhm     2.41 kOhm
+tie charge, band 7 to 0             3.17 pC       3.33 pC       3.02 pC
+charge from the tank sources        0.87 pC       0.80 pC       0.95 pC
+plate time constant                 3.46 ns       5.07 ns       2.52 ns
+==================================  ============  ============  ============
 
-================================  ================  ================  ==============================
-Netlist                           Corner            bit-2 plate       worst device voltage
-================================  ================  ================  ==============================
-schematic, plates at VDD          ff_cold           0.66 to 1.68 V    1.692 V, bit-0 switch VDB
-schematic, plates at VDD          ff_cold_highcap   0.66 to 1.69 V    1.699 V, bit-0 switch VDB
-schematic, vb                     ff_cold           0.49 to 1.51 V    1.505 V, bit-2 switch VDB
-schematic, vb                     ff_cold_highcap   0.49 to 1.52 V    1.518 V, bit-2 switch VDB
-schematic, vb                     ss_cold           0.35 to 1.34 V    1.342 V, bit-2 switch VDB
-extracted, vb                     ff_cold           0.52 to 1.42 V    1.424 V, bit-2 switch VDB
-extracted, vb                     ff_cold_highcap   0.51 to 1.44 V    1.438 V, bit-2 switch VDB
-extracted, vb                     ss_cold           0.37 to 1.29 V    1.288 V, bit-2 switch VDB
-================================  ================  ================  ==============================
+The ties raise the band 0 Q four times, because a tie sees only the small
+difference between its tank node and the plate, where a hold pull-up saw the
+plate's whole swing against vb. Band 0 gains 1.9 fF at tt from the tie NMOS
+on the tank node and from the lower plate level (0.43 V against 0.84 V on
+vb), which raises the switch's junction capacitance. The switch and the
+pull-downs are those of the former bank, so band 7 and the on-state switch
+resistance are unchanged. The supply current of the tied bank is leakage,
+the larger of bands 0 and 7, and the tank sources carry under 0.3 nA.
 
-The lowest trough is on the bit-0 plate, 0.30 V at ss_cold on the schematic,
-and its peak with the plates at VDD was 1.69 V at ff_cold and 1.70 V at
-ff_cold_highcap.
+A band change from 7 to 0 moves 3.17 pC at tt through the ties. Only 0.87 pC
+of it comes from the tank sources, the charge that the plates hold to VSS,
+because the MIM's own charge passes round the loop of its tie. The former bank
+had to move about 4.9 pC onto its plates for the same change, against 0.26 pC
+held on vb's 0.3 pF (design review, section "Review of the biased bank and the
+CI time"). Each plate now draws its charge from its own tank node, and no
+source is shared between the bits. The plate time constant is the time from
+the bit edge to 63% of the final plate level, and the three bits lie within
+0.03 ns of each other.
 
-On the extracted core at ff_cold_highcap the bit-0 switch sees VGS and VGD
-from -1.385 V to -0.460 V, VGB from -0.013 V to 0.018 V, VDS within
-+-0.859 V, and VDB and VSB from 0.476 V to 1.389 V. Its gate stays at least
-0.46 V under both plates, so it is off, and its junctions stay reverse-biased.
-Every other device of vco_core stays under the bank's figures (the pairs reach
-1.07 V).
+The stress bench (section 5.7) was run once on the schematic at ff_cold and
+on the extracted core at ff_cold and ss_cold (``signoff sim -j 1
+signoff/armtank.toml stress --corner C``, with ``--schematic`` for the first,
+2026-12-26 05:51 UTC to 05:53 UTC, commit 97a2392 and for ss_cold commit
+594e362, which changes no netlist or bench of the run). The worst device
+voltage of the macro over each event is given below, with the device that
+sets it. The steady bands are read over the 5 ns that end 0.5 ns before the
+bits move.
 
-The off-state capacitance and Q of the bank were taken from an .ac run of
-cap_bank alone at 2.6 GHz with both tank nodes at 0.5 V (schematic), as given
-below. The longer hold pull-up (1.5 um against 2 um) keeps the off-state Q
-above the bank's former figure at a lower source voltage. The switch is
-unchanged, and so are the on-state figures.
+=============  ======================  ======================  ======================
+Event          schematic, ff_cold      extracted, ff_cold      extracted, ss_cold
+=============  ======================  ======================  ======================
+en rise        1.643 V, clock pair     1.579 V, clock pair     1.620 V, clock pair
+band 0 to 7    1.319 V, data pair      1.335 V, bit-1 tie      1.335 V, clock pair
+band 7 to 0    1.448 V, clock pair     1.428 V, bit-1 tie      1.390 V, clock pair
+steady band 0  1.438 V, clock pair     1.391 V, clock pair     1.395 V, clock pair
+steady band 7  1.312 V, output stage   1.313 V, output stage   1.226 V, output stage
+=============  ======================  ======================  ======================
 
-==================  ===============  ===============  ===============
-Band, figure        tt               ss_hot           ff_cold
-==================  ===============  ===============  ===============
-0, C at VDD         91.9 fF          94.5 fF          89.4 fF
-0, C at vb          95.5 fF          97.8 fF          93.1 fF
-0, Q at VDD         56.0             72.7             42.5
-0, Q at vb          82.2             116.1            57.0
-7, Q (both)         30.9             22.2             40.7
-==================  ===============  ===============  ===============
+The clock pair and the data pair are those of the first prescaler stage
+(xdut.xpre.xm1 and xs1, gate to bulk), and the output stage is the last NMOS
+of cml_to_cmos (drain to source). The worst of every run is at the en rise and
+is not in the bank. With en low, prescaler_bias draws no current and vcm sits
+at VDD, so the AC-coupled clock gates start at VDD. The worst point falls
+5.5 ns to 7 ns after the en edge, when the tank's swing is within 10% of its
+final value and the gates are still about 0.3 V above their running level
+(ss_cold, extracted). The stress row is therefore missed at ss_cold on the
+extracted core and at ff_cold on the schematic, by four devices each, the
+clock pairs of xm1 and xs1.
 
-The band_step bench on the extracted core (``signoff sim
-signoff/armtank.toml band_step --corner ... -j 3``, 2026-12-25) settles
-within the times below. The NMOS followers leave the plates some 0.1 V to
-0.2 V from their final level, and the hold pull-ups close the rest slowly.
-That is tolerated because the frequency moves little with the plate voltage
-of an off unit: with the hold pull-ups fed from an ideal source at 0.70 V
-and at 0.85 V, band 0 at tt and vtune = VDD/2 ran at 2.7312 GHz and
-2.7325 GHz (schematic), 0.045% apart.
+The worst voltage of the bank's own devices over each event is given below.
 
-=================  ===========  ===========
-Corner             up           down
-=================  ===========  ===========
-tt                 6.41 ns      7.08 ns
-ss_hot             5.78 ns      3.98 ns
-ss_cold            7.75 ns      8.76 ns
-ff_cold            6.00 ns      9.10 ns
-ss_hot_lowcap      5.56 ns      2.64 ns
-ss_cold_lowcap     7.06 ns      8.58 ns
-ff_cold_highcap    6.66 ns      10.01 ns
-ss_cold_fastpass   7.05 ns      8.19 ns
-=================  ===========  ===========
+=============  ===========================  ===========================  ===========================
+Event          schematic, ff_cold           extracted, ff_cold           extracted, ss_cold
+=============  ===========================  ===========================  ===========================
+en rise        1.332 V, bit-2 tie, VGD      1.333 V, bit-0 tie, VGB      1.240 V, bit-0 tie, VGB
+band 0 to 7    1.308 V, bit-0 switch, VGD   1.335 V, bit-1 tie, VGB      1.294 V, bit-0 tie, VGS
+band 7 to 0    1.421 V, bit-2 tie, VGS      1.428 V, bit-1 tie, VGS      1.326 V, bit-0 tie, VGS
+steady band 0  1.332 V, bit-2 tie, VGD      1.328 V, bit-2 tie, VGD      1.198 V, bit-2 tie, VGD
+steady band 7  1.307 V, bit-0 switch, VGD   1.302 V, bit-0 switch, VGD   1.169 V, bit-0 switch, VGS
+=============  ===========================  ===========================  ===========================
 
-``make layout`` on the same core gave zero DRC errors, an LVS match of 75
-devices and 11 ports, the planted bank_plate_open fault caught by LVS,
-core_amplitude 565.5 mV at ss_hot (791.4 mV at ff_cold), LU.b at 13.91 um
-and a swing at tt of 670.8 mV extracted against 678.9 mV on the schematic.
-On the extracted core, `signoff sim` then read coverage_high 2.6407 GHz at
-ff_cold_highcap (2.6460 GHz with the plates at VDD), coverage_low 2.2289 GHz
-at ss_hot_lowcap (unchanged, since band 7 has every unit on), swing
-565.5 mV at ss_hot and startup 10.14 ns at ss_cold. The lower reverse bias of
-the off switches costs 0.2% at the high end.
+The tie NMOS sees its largest voltage in the first cycles after a bit falls,
+when its gate rises to VDD while the plate below its rppd swings under VSS,
+and in band 0 from its gate to the tank node. The switches and pull-downs
+stay at or below 1.005 V while they are off. In band 7 their gate is at VDD
+and the on plates swing a little under VSS, which gives 1.30 V to 1.31 V at
+ff_cold. On the extracted core the tie gates go 0.07 V (ff_cold) to 0.15 V
+(ss_cold) above VDD for about 0.1 ns as the bits rise, which sets the tie's
+figures at the start of band 0 to 7.
+
+The plate levels are given below, as the range over the six plates of their
+mean over the last 5 ns of each event window, with the tank's common mode
+over the same 5 ns.
+
+===========================  ==================  ==================  ==================
+Plate level                  schematic, ff_cold  extracted, ff_cold  extracted, ss_cold
+===========================  ==================  ==================  ==================
+after en rise (off)          0.402 to 0.405 V    0.364 to 0.387 V    0.383 to 0.390 V
+tank common mode             0.434 V             0.415 V             0.430 V
+after band 0 to 7 (on)       0.000 V             0.000 V             0.000 V
+after band 7 to 0 (off)      0.400 to 0.407 V    0.361 to 0.387 V    0.377 to 0.385 V
+tank common mode             0.435 V             0.415 V             0.431 V
+off plate, highest           0.997 V             0.898 V             0.906 V
+lowest, after band 7 to 0    -0.551 V            -0.534 V            -0.605 V
+===========================  ==================  ==================  ==================
+
+The off plates settle 0.03 V to 0.05 V under the tank's common mode within
+each window and never rise above 1.0 V, against 1.726 V after an enable with
+the plates on vb. The lowest level is reached in the first cycles after the
+bits fall, before the ties have charged the plates. The plates are under
+-0.3 V for at most 0.7 ns in all, within 2.3 ns of the edge.
 
 1.5 Open items
 --------------
