@@ -555,7 +555,7 @@ The core is drawn in Magic from the kit's device generators, placed and wired
 by hand in layout/vco_core.tcl, with no router. The varactor cells are the
 kit's KLayout SVaricap cells, read into Magic unchanged, because Magic's own
 SVaricap generator fails the kit's DRC deck. The core measures 160 um by
-242.5 um (38,800 um2), and its vertical axis is x = 0. The blocks are stacked
+229 um (36,640 um2), and its vertical axis is x = 0. The blocks are stacked
 along the axis as given below, from the top edge down.
 
 ==========================  ================  ==========================================
@@ -568,10 +568,9 @@ PMOS pair                   36 to 54          7 x ABBA, n-well and ring on tail
 tail mirror, PMOS row       13 to 31          diode, tail, ipre branch, enable pull-up
 tail mirror, NMOS row       2 to 10           iref diode, 1:4 pre-mirror, enable switch
 cap bank, bit 2             -30 to 2          4 units a side, 2 x 2
-bias line vb                -32 to -21        rppd divider and NMOS capacitor, |x| under 22 um
 cap bank, bit 1             -46 to -31        2 units a side
 cap bank, bit 0             -62 to -47        1 unit a side
-bank timers                 -101 to -64       inverter, rppd, MIM and charger gate for each bit
+bit inverters               -89 to -65        one a bit, x = -48 um to -36 um
 ==========================  ================  ==========================================
 
 The ports are labelled on metal in the top cell, as listed below.
@@ -591,9 +590,11 @@ VSS     Metal4       bottom edge
 ======  ===========  ====================================
 
 VDD and VSS run up the bank on 1.5 um Metal4 lines at x = +26.5 um and
--26.5 um, and vb on a 0.4 um Metal4 line at x = +20.5 um. The NMOS pair
-reaches VSS on two 2 um Metal5 lines down to the mirror row. Every N+ area
-outside a well lies within 13.9 um of a substrate tie (rule LU.b, 20 um).
+-26.5 um. The bits rise on 0.4 um Metal4 lines at x = -22.5 um to -24.5 um,
+and the inverted bits from the inverters on lines at x = +22.5 um to
++24.5 um. The NMOS pair reaches VSS on two 2 um Metal5 lines down to the
+mirror row. Every N+ area outside a well lies within 12.13 um of a substrate
+tie (rule LU.b, 20 um).
 
 1.6.2 Matching
 ~~~~~~~~~~~~~~
@@ -610,9 +611,10 @@ terminals on one rail.
 The bank is drawn one row a bit. The switch of each bit is on the axis and is
 split into two mirrored halves whose columns alternate between the plates,
 so bp and bn get equal junction areas. The outp plates are on the left and
-the outn plates on the right, and every pull-down, hold pull-up and plate
-charger has its mirror image. The chargers sit beside the axis, and each hold
-pull-up has an n-well and tie of its own outside them.
+the outn plates on the right, and every pull-down, tie NMOS and tie rppd has
+its mirror image. Above the switch each side holds its plate tie, with the
+NMOS beside the axis, the rppd further out and a via stack that takes the
+tank node down from the MIM's TopMetal1.
 
 1.6.3 Tank wiring
 ~~~~~~~~~~~~~~~~~
@@ -699,7 +701,8 @@ Junction areas
 Resistor bodies
    Magic gives the body of each rppd a node of its own, connected only
    through capacitors. The rppd model holds the body's capacitance to the
-   substrate, so the 29.8 fF on those nodes is dropped.
+   substrate, so the capacitance on those nodes is dropped (29.8 fF in the
+   core of the table below, 7.1 fF in the present core).
 
 The wiring capacitance of the two tank nodes is given below (Magic's netlist
 of the core, and the extracted netlist after the corrections).
@@ -719,16 +722,19 @@ core, all nets             1158.0 fF       953.0 fF
 
 In the off state the plates of a unit couple through the switch columns by
 18.8 fF (bit 2), 9.5 fF (bit 1) and 4.9 fF (bit 0). The table is that of the
-bank with 14 um squares and five varactor cells. The present core of section
-1.6.9 carries 212.1 fF on outp and 214.5 fF on outn after the corrections,
-and 975.1 fF on all nets.
+bank with 14 um squares and five varactor cells. The core of attempt 3 in
+section 1.6.9 carried 212.1 fF on outp and 214.5 fF on outn after the
+corrections, and 975.1 fF on all nets. The present core, with the plate ties
+of section 1.1, carries 223.7 fF on outp and 223.6 fF on outn (34.1 fF of it
+between them) and 882.0 fF on all nets.
 
 1.6.5 Results
 ~~~~~~~~~~~~~
 
 Sign-off of the drawn core (`signoff run signoff/vco_core.toml`) gives zero
 DRC errors, an LVS match of 69 devices and 11 ports (75 with the bias line of
-section 1.4.1, 74 with the four varactor cells of section 1.6.9), and the own
+the bank on vb, 74 with the four varactor cells of section 1.6.9, 56 with the
+plate ties of section 1.1), and the own
 row core_amplitude on the extracted netlist given below. These figures and the band shifts below were made with
 the 1.923 nH coil and the first timed pull-up pair; chapter 5 gives the core
 of its CI run with the 1.867 nH coil (core_amplitude 670.9 mV at tt,
@@ -825,7 +831,7 @@ The checks, their limits and the figures of the present core are given below.
 =========================  ==================  ==========  =========  ========  ==========
 Rule                       Layers              Wider than  Run above  Limit     Core
 =========================  ==================  ==========  =========  ========  ==========
-LU.b                       Activ, pSD, NWell   \-          \-         20 um     13.91 um
+LU.b                       Activ, pSD, NWell   \-          \-         20 um     12.13 um
 M1 wide space              Metal1              0.30 um     1 um       0.22 um   0.32 um
 Mn wide space              Metal2 to Metal5    0.39 um     1 um       0.24 um   0.30 um
 Mn very wide space         Metal1 to Metal5    10 um       10 um      0.60 um   1.00 um
@@ -866,7 +872,7 @@ margins.
 1.6.9 Coverage margin
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the bank on vb (section 1.4.1) the extracted core kept 1.57% at the
+With the bank on vb and 14 um squares the extracted core kept 1.57% at the
 high end (2.6407 GHz at ff_cold_highcap) and 2.24% at the low end
 (2.2289 GHz at ss_hot_lowcap) against 2.28 GHz to 2.60 GHz. The corners move
 the band edges apart, so both margins reach 3% only when the tuning ratio at
@@ -913,14 +919,15 @@ gives 1.324 and is centred by a new coil (target 1.74n, 1.796 nH, Q 9.83 at
 Attempt 3 keeps the 1.867 nH coil and centres the range with one varactor
 cell fewer, which takes capacitance off both ends alike, and with 18 um
 plates that keep the low end. It gives a ratio of 1.332 at ff_cold_highcap,
-the best least margin of the four and 539.3 mV of swing, and is the present
-core.
+the best least margin of the four and 539.3 mV of swing. Its plates, switches
+and varactor row are those of the present core, in which the plate ties of
+section 1.1 replaced the bias line.
 
-The core of attempt 3 was then run at every corner of signoff/armtank.toml
-(``signoff sim signoff/armtank.toml coverage band_step --corner ... -j 3``,
-extracted core, 2026-12-25). Every corner keeps 3% at both ends, as given
-below. A band step is at most 0.56 of the varactor span (ss_hot), so adjacent
-bands overlap at every corner.
+The core of attempt 3 was then run at every corner that signoff/armtank.toml
+held at the time (``signoff sim signoff/armtank.toml coverage band_step
+--corner ... -j 3``, extracted core, 2026-12-25). Every corner keeps 3% at
+both ends, as given below. A band step is at most 0.56 of the varactor span
+(ss_hot), so adjacent bands overlap at every corner.
 
 =================  ==========  ==========  ==========  ==========  ==============
 Corner             low_ghz     margin      high_ghz    margin      band_step
@@ -938,7 +945,8 @@ ss_cold_fastpass   2.1744      4.63%       2.8213      8.51%       8.25 ns
 The band_step figure is the slower of the two directions. The swing bench
 read 539.3 mV at ss_hot (band 7 at vtune 0 V, limit 400 mV) and the startup
 bench 10.41 ns at ss_cold (limit 50 ns). The larger plates follow the tank a
-little more closely, and the probe deck of section 1.4.1 read 1.453 V at
+little more closely, and a probe deck outside the benches (band 0, vtune =
+VDD, 20 ns from start-up) read 1.453 V at
 ff_cold_highcap (bit-2 switch VDB), 1.440 V at ff_cold and 1.301 V at
 ss_cold on the extracted core, with the lowest plate trough 0.340 V (bit 0,
 ss_cold). At ff_cold_highcap the bit-0 switch sees VGS and VGD from -1.404 V
@@ -948,7 +956,7 @@ ss_hot, ff_cold) gives 118.8 fF with every unit off at tt, Q 101.4, 143.3
 and 70.3 with every unit off, and Q 31.3, 22.6 and 41.1 with every unit on,
 against 30.9, 22.2 and 40.7 for the 14 um squares.
 
-``make layout`` on the present core (2026-12-25) gave zero DRC errors, an
+``make layout`` on the core of attempt 3 (2026-12-25) gave zero DRC errors, an
 LVS match of 74 devices and 11 ports, the planted bank_plate_open fault
 caught by LVS, core_amplitude 654.8 mV at tt, 539.3 mV at ss_hot and
 781.1 mV at ff_cold, LU.b at 13.91 um and no wide-line spacing violation.
@@ -957,15 +965,28 @@ on the schematic, and band shifts from -1.96% (band 7, vtune 0 V) to -4.73%
 (band 0, vtune VDD).
 
 The other rows that the bank and the varactor touch were run once on the
-present core with `signoff sim` (commit fb2d0e1, 2026-12-25), still with
+core of attempt 3 with `signoff sim` (commit fb2d0e1, 2026-12-25), still with
 the former div4 load of 27 flop clock pins (section 2.3). divide_core gave
 0 failures at
 every corner of signoff/armtank.toml. The whole bench at tt read 2.4381 GHz
 at the centre code (function_typical, 2.28 GHz to 2.60 GHz) and a count
 error of 0.096 (limit 2). The power bench at tt read 5.215 mW (analog
 4.917 mW, counter 0.298 mW, limit 8.4 mW), 0.048 mW over the same load
-before the bias line, which draws 41 uA. Chapter 5 gives the rows of the CI
-run on the present core and load.
+before the bias line, which drew 41 uA. The plate ties draw no DC current
+(section 1.4.1). Chapter 5 gives the rows of the CI run on the core of
+attempt 3 with the present load.
+
+The present core keeps the plates, switches and varactor row of attempt 3
+and replaces the bias line, hold pull-ups and chargers by the plate ties of
+section 1.1. ``make layout LAYOUT_JOBS=1`` on it (commit 594e362,
+2026-12-26 05:54 UTC to 06:01 UTC, one simulation at a time) gave zero DRC
+errors, an LVS match of 56 devices and 11 ports, the planted bank_plate_open
+fault caught by LVS, core_amplitude 654.3 mV at tt, 538.6 mV at ss_hot and
+780.6 mV at ff_cold, LU.b at 12.13 um and no wide-line spacing violation.
+Its resimulation at tt read a swing of 654.3 mV extracted against 661.3 mV
+on the schematic, coverage from 2.1116 GHz to 2.8002 GHz on the extracted
+core (2.1143 GHz to 2.8034 GHz for attempt 3), and band shifts from -2.04%
+(band 7, vtune 0 V) to -4.67% (band 0, vtune VDD).
 
 
 2 Prescaler chain
@@ -1742,7 +1763,8 @@ synthesized onto sg13g2_stdcell and simulated on the kit's standard-cell
 SPICE, is clocked at that frequency through a copy of cml_to_cmos and draws
 0.298 mW over 16 div4 cycles in its counting state. The bench fails unless
 the lowest count bit toggles through that window. The total is 5.092 mW
-against 8.4 mW. The bank's bias line draws 41 uA of it.
+against 8.4 mW. The bank's bias line of that core drew 41 uA of it, and the
+bank with plate ties draws no DC current (section 1.4.1).
 
 Before the div4 load of section 2.3, the macro drew 4.869 mW with the clock
 pins of 27 flops and a clock-root buffer (CI run of commit db9e2f7, total
@@ -1838,20 +1860,30 @@ than a copy of the output stage driven from a sinusoid. div4 ran at
 5.7 Device voltages
 -------------------
 
-The stress bench (``benches/stress.sp``) runs the macro with the loads of
-the swing bench at band 0 and at band 7, vtune = VDD, for 25 ns each, through
-start-up into steady oscillation. ``benches/stress_post.py`` reads every
-sg13_lv and sg13_hv MOS device under the macro from ngspice's expanded
-netlist of the same run, so the core is judged on its extraction, and takes
-the peak of VGS, VGD, VGB, VDS, VDB and VSB of each over both runs. The
-limits are those of the kit's model cards (1.6 V on every pair of an lv
-device, and on drain and source to bulk of an hv device, 3.0 V on the other
-hv pairs). The macro holds no hv MOS device, and the varactor cells
-(sg13_hv_svaricap) are not MOS cards and are not judged. The figure is
-``stress.worst_v``, which the own row stress holds at most 1.6 V at every
-corner.
+The stress bench (``benches/stress.sp``) runs the macro at vtune = VDD, where
+the swing is largest, with 20 fF on each output and div4 into the counter's
+clock input. It starts from the operating point with en low, raises en in
+band 0 at 1 ns, changes the band from 0 to 7 at 26 ns and from 7 to 0 at
+46.5 ns, each bit with a 100 ps edge, and stops at 67 ns.
+``benches/stress_post.py`` reads every sg13_lv and sg13_hv MOS device under
+the macro from ngspice's expanded netlist of the same run, so the core is
+judged on its extraction. The same listing gives the save list, which holds
+only the terminals of those devices and the bench nets that mark the events
+(64 nodes, a raw file of about 8 MB). The script takes the peak of VGS, VGD,
+VGB, VDS, VDB and VSB of each device over each event, from its edge to the
+next one and at least 20 ns, and over steady band 0 and band 7, the 5 ns
+that end 0.5 ns before the bits move. It also prints the level of every bank
+plate over each event. The limits are those of the kit's model cards (1.6 V
+on every pair of an lv device, and on drain and source to bulk of an hv
+device, 3.0 V on the other hv pairs). The macro holds no hv MOS device, and
+the varactor cells (sg13_hv_svaricap) are not MOS cards and are not judged.
+The figures are enable_worst_v, up_worst_v, down_worst_v, band0_worst_v and
+band7_worst_v, and ``stress.worst_v``, the worst over the three events, which
+the own row stress holds at most 1.6 V at every corner. Section 1.4.1 gives
+the figures of the bank with plate ties.
 
-The bench was first run on the core whose off plates sat at VDD
+In its first form the bench ran band 0 and band 7 from start-up for 25 ns
+each. It was first run on the core whose off plates sat at VDD
 (``signoff sim signoff/armtank.toml stress -j 2`` on commit 2314802,
 2026-12-25 21:03 UTC), with the figures below. The worst device is the bit-2
 switch (xdut.xcore.x8) at every corner, its plate against its grounded bulk,
@@ -1876,9 +1908,10 @@ pull-ups (gate to plate). Every other device stays at or below 1.393 V
 (gate to bulk of the first prescaler latch's clock pair). The plate peaks 2
 to 4 ns after the start, when the swing first reaches full amplitude while
 the plates still sit at VDD, and falls slowly after (1.655 V in the last
-3 ns at ff_cold_highcap). The fix is the bias line vb of section 1.4.1.
-Each run writes two raw files of about 60 MB, because every node voltage is
-saved.
+3 ns at ff_cold_highcap). The first fix was the bias line vb, and the plate
+ties of section 1.1 replaced it (section 1.4, findings). At that time the
+bench saved every node voltage, and each run wrote two raw files of about
+60 MB.
 
 5.8 Supply pushing
 ------------------
@@ -2104,8 +2137,9 @@ The timed pull-up pair was therefore doubled (4 um a unit, in two fingers),
 so that the plates reach VDD within the shortest window. On the drawn core
 with the 1.867 nH coil, ``signoff sim -j 3 benches/crossings.toml band_step
 --corner ss_cold_fastpass,ss_cold_highv,ss_cold --samples 0`` then read the
-figures below. ss_cold_fastpass is kept as a corner of the sign-off
-configuration, so every row without corners of its own runs there in CI.
+figures below. ss_cold_fastpass was then kept as a corner of the sign-off
+configuration, and it is now one of the bank's crossings of ``make
+crossings``.
 
 ==================  ======================
 Corner              settle_ns (up, down)
