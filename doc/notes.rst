@@ -515,6 +515,14 @@ ff_cold. On the extracted core the tie gates go 0.07 V (ff_cold) to 0.15 V
 (ss_cold) above VDD for about 0.1 ns as the bits rise, which sets the tie's
 figures at the start of band 0 to 7.
 
+The same bench was run on the schematic at ff_cold with the former bank on
+vb, its netlist of commit 7f68671 in a copy of the configuration (2026-12-26
+06:03 UTC). Its bank devices reached 1.816 V over the en rise (bit-2 switch,
+VDB), 1.763 V over band 0 to 7 (bit-2 switch, VDB) and 1.751 V over band 7
+to 0 (bit-2 hold pull-up, VDB), and the prescaler's clock pairs reached
+1.638 V at the en rise. The clock pairs' figure therefore does not come from
+the bank.
+
 The plate levels are given below, as the range over the six plates of their
 mean over the last 5 ns of each event window, with the tank's common mode
 over the same 5 ns.
