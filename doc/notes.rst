@@ -354,7 +354,7 @@ Varactor model above 52 C
    simulation runs on it.
 
 Band change
-   Cause: the plates of a switched-off unit sit at VDD, and the first bank
+   Cause: the plates of a switched-off unit sat at VDD, and the first bank
    discharged them through 0.5 um / 2 um pull-downs, so a switch turned on
    had no gate drive for tens of nanoseconds (band 0 to 7 settled in 50 ns
    at tt). Fix: strong pull-downs, which conduct only beside a conducting
