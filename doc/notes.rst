@@ -447,7 +447,7 @@ plate time constant                 3.46 ns       5.07 ns       2.52 ns
 
 The ties raise the band 0 Q four times, because a tie sees only the small
 difference between its tank node and the plate, where a hold pull-up saw the
-plate's whole swing against vb. Band 0 gains 1.9 fF at tt from the tie NMOS
+plate's whole swing against vb. Band 0 gains 1.8 fF at tt from the tie NMOS
 on the tank node and from the lower plate level (0.43 V against 0.84 V on
 vb), which raises the switch's junction capacitance. The switch and the
 pull-downs are those of the former bank, so band 7 and the on-state switch
