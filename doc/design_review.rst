@@ -13,9 +13,11 @@ The plan was reviewed before design work against the customer specification
 and the locked limits, by working concrete failing cases through it by hand.
 A second reading of the plan added two cases (rows 8 and 9), a review of the
 first landing added rows 10 to 16, and a review of the plan beyond the
-specification added row 17. Each row below gives the failing case, its
-severity, the fix taken into the design, and the bench, test or run that
-covers it.
+specification added row 17. Rows 18 to 24 of that review concern the
+quadrature version and the assembled macro, which are not built yet, so they
+are not in the table. A review of the biased bank and the CI time added rows
+25 to 29. Each row below gives the failing case, its severity, the fix taken
+into the design, and the bench, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +204,76 @@ covers it.
        itself near the line, so they are never driven to VDD. The off-state
        Q rose and band_step stays under 20 ns at every corner (design notes,
        section 1.4.1).
+       The bias line was later replaced by the plate ties of row 25.
      - The stress bench at every corner (worst of VGS, VGD, VGB, VDS, VDB
        and VSB over every MOS device of the macro, the device named), with
        its own row at most 1.6 V, and band_step and coverage rerun with the
        plate bias (design notes, sections 1.4.1 and 5.7).
+   * - 25
+     - When a bit falls while the tank runs, the timed NMOS follower that
+       charges the off plates conducts at every trough and charges them as a
+       peak rectifier. After band 7 to 0 at ff_cold_highcap the bit-2 plate
+       peaked at 1.642 V on the schematic (1.522 V extracted) and stayed near
+       1.59 V for 50 ns, because the hold pull-ups discharge it with a time
+       constant of about 100 ns. When a bit rises, the plates swing to about
+       -0.5 V for 1 ns while the switch's gate is already at VDD, which puts
+       about 1.76 V across the switch, the follower and the hold pull-up.
+     - high
+     - The bias line, hold pull-ups, followers and timers are gone. The
+       plates of an off unit are tied to their own tank node through a
+       least-width NMOS gated by the inverted bit and an rppd, so they carry
+       the tank's common mode at every time and no charge builds up across
+       the MIM. The rppd takes the first cycles' difference after a bit
+       falls, and the pull-downs share the switch's gate, so a rising bit
+       collapses the swing before the plate level falls (design notes,
+       section 1.4.1).
+     - The stress bench through band 0 to 7 and 7 to 0 while oscillating at
+       vtune = VDD, read over each event and the 20 ns after it, at every
+       corner of CI on the extracted core, at ff_cold on the schematic and
+       at the crossing corners (design notes, section 1.4.1).
+   * - 26
+     - A clean-clone CI run took 2774 s after installation and 304 CPU
+       minutes on an idle 8-core machine about twice as slow as the one that
+       measured 137 CPU minutes, so on two cores it would exceed CI's two
+       hours.
+     - high
+     - Five corners in signoff/armtank.toml, the largest time step that
+       keeps each figure, shorter lead-ins before each figure, and only the
+       nodes that the stress bench's post script reads are saved.
+     - The CPU times of the CI runs of 7f68671 and of the final commit on
+       one machine, and the per-bench table of section 2.
+   * - 27
+     - With en low the tank discharges to about 0 V while the off plates
+       stay on the bias line. When en rises in band 0 the tank's common mode
+       climbs to about 0.43 V and carries the plates with it, and they relax
+       only through the hold pull-ups. Extracted core: 1.726 V at ff_cold
+       and 1.661 V at ss_cold, over 1.6 V for 35 ns to 45 ns after every
+       enable.
+     - high
+     - The plate ties of row 25 hold the off plates at the tank's own level
+       while en is low, so an enable moves tank and plates together.
+     - The stress bench across an en rise in band 0 at vtune = VDD at every
+       corner, and on the schematic at ff_cold.
+   * - 28
+     - band_step took its reference from the mean frequency 35 ns to 50 ns
+       after the step, which hides a slow tail: a 0.2% tail with a 100 ns
+       time constant shows at most 0.07% against it.
+     - medium
+     - The reference is the settled value of an exponential fitted to the
+       frequency tail, and the run keeps more than 50 ns after the step.
+     - tests/test_band_step.py, a made-up 0.2%, 100 ns tail that must read
+       over 20 ns, and band_step at every corner.
+   * - 29
+     - Five corners drop ff_cold_highcap, the worst corner of stress,
+       band_step and coverage_high, and ss_cold_fastpass, the slowest bank
+       corner, while the bank is being changed.
+     - medium
+     - make crossings runs stress, band_step and coverage at
+       ff_cold_highcap, ss_cold_lowcap and ss_cold_fastpass on the final
+       core and is rerun whenever the bank or the tank wiring changes. The
+       stress row keeps at least 13 mV of margin at the CI corners.
+     - The crossings run on the final bank (design notes, section 1.4.1;
+       README).
 
 2. CI time
 ==========
