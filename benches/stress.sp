@@ -13,7 +13,10 @@ stress: device voltages over every MOS device of the macro
 .param t_up     = 26n
 .param t_down   = 46.5n
 .param t_stop   = 67n
-.param tstep    = 5p
+
+* A 3 ps step reads worst_v within 0.7 mV of a 2 ps step at tt and ff_cold,
+* while 5 ps reads it up to 2.7 mV low.
+.param tstep    = 3p
 
 * supply and reference
 Vdd     vdd     0       {vdd}
