@@ -22,7 +22,7 @@ Rref    vdd     iref    1meg
 
 * The run starts from the operating point with en low, the state after any
 * long en-low time: the tank and the off plates tied to it near VSS, and the
-* prescaler's clock gates at VDD. The swing is within 0.5% of its final
+* prescaler's clock gates at VSS. The swing is within 0.5% of its final
 * value by 14 ns at every corner, so band 0 is steady before the bits rise.
 Ven     en_src  0       pwl(0 0 {t_enable} 0 {t_enable + 75p} {vdd})
 Ren     en_src  en      100
