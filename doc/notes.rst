@@ -401,7 +401,7 @@ Bank bias through enables and band changes
    (section 1.1), and the bias line, hold pull-ups, followers and timers are
    gone. The stress bench now runs an en rise and a band change each way
    while the tank oscillates, and the bank's own devices stay at or below
-   1.428 V over every event (section 1.4.1).
+   1.442 V over every event (section 1.4.1).
 
 Gate resistance
    Cause: the NMOS pair's 50 um fingers, contacted at one end, carry about
@@ -464,52 +464,76 @@ source is shared between the bits. The plate time constant is the time from
 the bit edge to 63% of the final plate level, and the three bits lie within
 0.03 ns of each other.
 
-The stress bench (section 5.7) was run once on the schematic at ff_cold and
-on the extracted core at ff_cold and ss_cold (``signoff sim -j 1
-signoff/armtank.toml stress --corner C``, with ``--schematic`` for the first,
-2026-12-26 05:51 UTC to 05:53 UTC, commit 97a2392 and for ss_cold commit
-594e362, which changes no netlist or bench of the run). The worst device
-voltage of the macro over each event is given below, with the device that
-sets it. The steady bands are read over the 5 ns that end 0.5 ns before the
-bits move.
+The stress bench (section 5.7) was run on the schematic at ff_cold and on the
+extracted core at ff_cold and ss_cold (``signoff sim signoff/armtank.toml
+stress --corner C``, with ``--schematic`` for the first, commit 5d0e6e8,
+2026-12-26 06:15 UTC to 06:17 UTC), with vcm held at VSS while en is low
+(section 2.1). The worst device voltage of the macro over each event is given
+below, with the device that sets it. The steady bands are read over the 5 ns
+that end 0.5 ns before the bits move.
 
 =============  ======================  ======================  ======================
 Event          schematic, ff_cold      extracted, ff_cold      extracted, ss_cold
 =============  ======================  ======================  ======================
-en rise        1.643 V, clock pair     1.579 V, clock pair     1.620 V, clock pair
-band 0 to 7    1.319 V, data pair      1.335 V, bit-1 tie      1.335 V, clock pair
-band 7 to 0    1.448 V, clock pair     1.428 V, bit-1 tie      1.390 V, clock pair
-steady band 0  1.438 V, clock pair     1.391 V, clock pair     1.395 V, clock pair
-steady band 7  1.312 V, output stage   1.313 V, output stage   1.226 V, output stage
+en rise        1.420 V, clock pair     1.393 V, vcm switch     1.320 V, clock pair
+band 0 to 7    1.321 V, data pair      1.328 V, bit-2 tie      1.277 V, bit-0 tie
+band 7 to 0    1.450 V, clock pair     1.425 V, bit-1 tie      1.387 V, clock pair
+steady band 0  1.419 V, clock pair     1.372 V, clock pair     1.318 V, clock pair
+steady band 7  1.313 V, output stage   1.313 V, output stage   1.226 V, output stage
 =============  ======================  ======================  ======================
 
 The clock pair and the data pair are those of the first prescaler stage
-(xdut.xpre.xm1 and xs1, gate to bulk), and the output stage is the last NMOS
-of cml_to_cmos (drain to source). The worst of every run is at the en rise and
-is not in the bank. With en low, prescaler_bias draws no current and vcm sits
-at VDD, so the AC-coupled clock gates start at VDD. The worst point falls
-5.5 ns to 7 ns after the en edge, when the tank's swing is within 10% of its
-final value and the gates are still about 0.3 V above their running level
-(ss_cold, extracted). The stress row is therefore missed at ss_cold on the
-extracted core and at ff_cold on the schematic, by four devices each, the
-clock pairs of xm1 and xs1.
+(xdut.xpre.xm1 and xs1, gate to bulk), the vcm switch is XMtop of
+prescaler_bias (drain to source), and the output stage is the last NMOS of
+cml_to_cmos (drain to source). The worst of every run is 1.450 V or less, so
+the stress row holds with at least 0.15 V to spare. The same bench and
+commit read 1.355 V at tt (bit-1 tie, band 7 to 0), 1.296 V at ss_hot and
+1.288 V at ss_hot_lowcap on the extracted core.
 
-The worst voltage of the bank's own devices over each event is given below.
+The clock gates now start at VSS and rise to their running level through
+their 10 kOhm bias resistors, so over the en rise the clock pairs peak at the
+end of the window, 25 ns after the edge (1.262 V at tt and 1.374 V at ff_cold
+on the extracted core). At tt, ss_hot and ff_cold on the extracted core the
+en rise is set instead by the vcm switch for about 30 ps at the edge, when
+enb falls and the switch's gate-to-drain capacitance pulls its drain 0.11 V
+to 0.13 V under VSS. The steady band 0 window ends 24.5 ns after the en edge,
+while the gates are still rising (a mean of 0.778 V against 0.847 V at the
+end of the run at ss_cold), so it reads lower than steady oscillation. Back
+in band 0 over the last 5 ns of the run, the clock pair reads 1.370 V at
+ss_cold, as before the change.
+
+Before the change (the same bench and corners on the netlist of commit
+95edf65, 2026-12-26 06:09 UTC to 06:26 UTC), vcm sat at VDD while en was low
+and the clock gates started at VDD. The worst point fell 5.5 ns to 7 ns after
+the en edge, when the tank's swing was within 10% of its final value and the
+gates were still about 0.3 V above their running level. The en rise read
+1.643 V on the schematic at ff_cold, and 1.579 V at ff_cold, 1.620 V at
+ss_cold and 1.518 V at tt on the extracted core. The stress row was missed at
+ss_cold on the extracted core and at ff_cold on the schematic, by the four
+clock pair devices of xm1 and xs1 each. Section 2.5 gives the finding.
+
+The worst voltage of the bank's own devices over each event is given below,
+from the same runs.
 
 =============  ===========================  ===========================  ===========================
 Event          schematic, ff_cold           extracted, ff_cold           extracted, ss_cold
 =============  ===========================  ===========================  ===========================
-en rise        1.332 V, bit-2 tie, VGD      1.333 V, bit-0 tie, VGB      1.240 V, bit-0 tie, VGB
-band 0 to 7    1.308 V, bit-0 switch, VGD   1.335 V, bit-1 tie, VGB      1.294 V, bit-0 tie, VGS
-band 7 to 0    1.421 V, bit-2 tie, VGS      1.428 V, bit-1 tie, VGS      1.326 V, bit-0 tie, VGS
-steady band 0  1.332 V, bit-2 tie, VGD      1.328 V, bit-2 tie, VGD      1.198 V, bit-2 tie, VGD
+en rise        1.332 V, bit-2 tie, VGD      1.328 V, bit-2 tie, VGD      1.257 V, bit-0 tie, VGB
+band 0 to 7    1.307 V, bit-0 switch, VGD   1.328 V, bit-2 tie, VGB      1.277 V, bit-0 tie, VGB
+band 7 to 0    1.442 V, bit-0 tie, VGS      1.425 V, bit-1 tie, VGS      1.324 V, bit-0 tie, VGS
+steady band 0  1.332 V, bit-2 tie, VGD      1.327 V, bit-2 tie, VGD      1.198 V, bit-2 tie, VGD
 steady band 7  1.307 V, bit-0 switch, VGD   1.302 V, bit-0 switch, VGD   1.169 V, bit-0 switch, VGS
 =============  ===========================  ===========================  ===========================
+
+The bank's netlist is unchanged, and its figures moved by at most 0.021 V
+against the runs before the change (1.421 V for band 7 to 0 on the
+schematic). The prescaler's gate level changes how the tank starts, and with
+it the tank's phase at the bit edges.
 
 The tie NMOS sees its largest voltage in the first cycles after a bit falls,
 when its gate rises to VDD while the plate below its rppd swings under VSS,
 and in band 0 from its gate to the tank node. The switches and pull-downs
-stay at or below 1.005 V while they are off. In band 7 their gate is at VDD
+stay at or below 1.007 V while they are off. In band 7 their gate is at VDD
 and the on plates swing a little under VSS, which gives 1.30 V to 1.31 V at
 ff_cold. On the extracted core the tie gates go 0.07 V (ff_cold) to 0.15 V
 (ss_cold) above VDD for about 0.1 ns as the bits rise, which sets the tie's
@@ -523,20 +547,20 @@ to 0 (bit-2 hold pull-up, VDB), and the prescaler's clock pairs reached
 1.638 V at the en rise. The clock pairs' figure therefore does not come from
 the bank.
 
-The plate levels are given below, as the range over the six plates of their
-mean over the last 5 ns of each event window, with the tank's common mode
-over the same 5 ns.
+The plate levels of the same runs are given below, as the range over the six
+plates of their mean over the last 5 ns of each event window, with the tank's
+common mode over the same 5 ns.
 
 ===========================  ==================  ==================  ==================
 Plate level                  schematic, ff_cold  extracted, ff_cold  extracted, ss_cold
 ===========================  ==================  ==================  ==================
-after en rise (off)          0.402 to 0.405 V    0.364 to 0.387 V    0.383 to 0.390 V
-tank common mode             0.434 V             0.415 V             0.430 V
+after en rise (off)          0.402 to 0.407 V    0.364 to 0.387 V    0.384 to 0.390 V
+tank common mode             0.435 V             0.415 V             0.431 V
 after band 0 to 7 (on)       0.000 V             0.000 V             0.000 V
 after band 7 to 0 (off)      0.400 to 0.407 V    0.361 to 0.387 V    0.377 to 0.385 V
 tank common mode             0.435 V             0.415 V             0.431 V
-off plate, highest           0.997 V             0.898 V             0.906 V
-lowest, after band 7 to 0    -0.551 V            -0.534 V            -0.605 V
+off plate, highest           0.998 V             0.899 V             0.909 V
+lowest, after band 7 to 0    -0.549 V            -0.507 V            -0.601 V
 ===========================  ==================  ==================  ==================
 
 The off plates settle 0.03 V to 0.05 V under the tank's common mode within
@@ -1026,6 +1050,53 @@ clock-pair current density, so vcm follows the clock-pair gate-source voltage
 over the corners. This keeps the latch tails between 0.18 V (ss_cold) and
 0.29 V (ff_cold) of drain voltage with a 2.9 GHz input.
 
+While en is low the divider is open at both ends. A PMOS switch at its top,
+gated by the inverted enable, takes it off VDD, and a least-width NMOS on the
+same gate holds vcm at VSS. The clock gates therefore wait at VSS, and after
+an enable edge they rise through their bias resistors to the running level
+without passing it (section 2.5). The disabled bias block draws only
+leakage. XRtop is 1 um shorter than it was without the switch, which takes up
+the switch's on-resistance and keeps the running vcm. The devices of
+prescaler_bias are listed below.
+
+======  ==============================  ==============================================
+Device  Size                            Function
+======  ==============================  ==============================================
+XMip    PMOS 0.5 um / 0.13 um           enable inverter, drives enb
+XMin    NMOS 0.3 um / 0.13 um           enable inverter
+XMref   NMOS 4 um / 0.5 um, 2 fingers   tail reference diode on ipre
+XRflt   rppd 0.5 um x 9.5 um            5 kOhm filter from ipre to vbn
+XMoff   NMOS 1 um / 0.13 um             holds vbn at VSS while disabled
+XMtop   PMOS 4 um / 0.13 um, 2 fingers  opens the vcm divider at VDD while disabled
+XRtop   rppd 0.5 um x 17.6 um           divider top, 9.1 kOhm at tt
+XRbot   rppd 0.5 um x 12.3 um           divider foot, 6.4 kOhm at tt
+XMrep   NMOS 2 um / 0.13 um             replica diode at the clock-pair current density
+XMcms   NMOS 4 um / 0.13 um             opens the replica foot while disabled
+XMpark  NMOS 0.5 um / 0.13 um           holds vcm at VSS while disabled
+======  ==============================  ==============================================
+
+The sizing deck ``benches/sizing/vcm_bias.sp`` takes the operating point of
+prescaler_bias alone, with ipre from a 50 uA source, with en high and with en
+low (``signoff sim benches/sizing/sizing.toml vcm_bias --corner C``, commit
+5d0e6e8, 2026-12-26 06:22 UTC). The running vcm without the switch comes
+from the same deck on the netlist of commit 95edf65 (2026-12-26 06:10 UTC).
+The supply current excludes the 50 uA of ipre.
+
+=============================  ==========  ==========  ==========  ==========
+Figure                         tt          ss_hot      ss_cold     ff_cold
+=============================  ==========  ==========  ==========  ==========
+vcm, en high                   0.838 V     0.816 V     0.848 V     0.863 V
+vcm, en high, no switch        0.838 V     0.818 V     0.849 V     0.861 V
+divider current                37.8 uA     30.2 uA     27.9 uA     46.9 uA
+switch on-resistance           498 Ohm     658 Ohm     571 Ohm     347 Ohm
+XRtop                          9.08 kOhm   10.07 kOhm  9.89 kOhm   8.12 kOhm
+vcm, en low                    0.000 V     0.000 V     0.000 V     0.000 V
+supply current, en low         0.22 nA     0.25 nA     0.006 nA    0.22 nA
+=============================  ==========  ==========  ==========  ==========
+
+vcm moves by at most 2.4 mV against the divider without the switch. Before
+the switch, vcm sat at VDD with en low and the block drew 0.18 nA at tt.
+
 2.2 Ports
 ---------
 
@@ -1036,7 +1107,8 @@ subcircuit on sg13_lv devices, rppd and cap_cmim.
 Block              Ports                                  Content
 =================  =====================================  ===========================================
 prescaler_bias     ipre en vbn vcm VDD VSS                NMOS reference for ipre, RC to vbn,
-                                                          replica-footed vcm divider, enable
+                                                          replica-footed vcm divider with a
+                                                          supply switch, vcm pull-down, enable
 cml_latch          dp dn cp cn qp qn vbn VDD VSS          CML D latch, rppd loads, tail from vbn
 prescaler          inp inn vcm vbn outp outn VDD VSS      input coupling, two stages, wire loads
 cml_to_cmos        inp inn en out VDD VSS                 amplifier to single end, three inverters,
@@ -1044,8 +1116,8 @@ cml_to_cmos        inp inn en out VDD VSS                 amplifier to single en
 div4_load          in VDD VSS                             testbench model of the counter clock input
 =================  =====================================  ===========================================
 
-With en low, vbn is held at VSS, the vcm divider and the converter bias are
-open, the amplifier output is parked high and div4 is held low. In a
+With en low, vbn and vcm are held at VSS, the vcm divider and the converter
+bias are open, the amplifier output is parked high and div4 is held low. In a
 transient with en low, the chain drew about 0.1 uA from VDD at ss_hot.
 
 2.3 Counter clock load
@@ -1122,6 +1194,77 @@ An .ac run of the operating chain at 2.4 GHz (tt) read 38.5 fF on each input
 under differential drive, or 19 fF differential, against about 20 fF in the
 Armtank architecture, section 4.1.
 
+The division after an enable was read from the raw files of the stress
+bench (section 1.4.1, extracted core, band 0, vtune = VDD), with vcm parked
+at VSS (commit 5d0e6e8, 2026-12-26 06:16 UTC) and with vcm at VDD while
+disabled (commit 95edf65, 06:09 UTC). The times below run from the en edge,
+and each column names the corner and the level at which vcm waits while
+disabled. The tank swing and vbn are taken at 90% of their level over 20 ns
+to 25 ns of the run. The division is taken as proper from the first div4
+rising edge after which every div4 period is within 3% of four tank periods.
+
+=============================  ============  ============  ============  ============
+Time after the en edge         tt, VDD       tt, VSS       ss_cold, VDD  ss_cold, VSS
+=============================  ============  ============  ============  ============
+tank swing at 90%              5.8 ns        5.8 ns        6.2 ns        6.0 ns
+vbn at 90%                     8.3 ns        7.6 ns        8.7 ns        7.9 ns
+first divided div4 edge        10.5 ns       10.1 ns       11.6 ns       12.7 ns
+div4 periods within 3%         10.5 ns       11.6 ns       11.6 ns       12.7 ns
+=============================  ============  ============  ============  ============
+
+With either start the latches wait for their tails, because ipre comes from
+the core's tail mirror and settles with it. The gates that rise from VSS cost
+the second stage about 1.1 ns at ss_cold, where its clock gates come up last.
+The counter's gate opens 50 ns to 100 ns after test_en, so with test_en
+raised together with en neither start reaches a count.
+
+The sizing deck ``benches/sizing/vcm_settle.sp`` runs the chain from the
+divide_drive drive at 2.55 GHz through an en edge at 0.5 ns and reads how
+vcm approaches its level over the last 5 ns of an 80 ns run
+(``signoff sim benches/sizing/sizing.toml vcm_settle --corner C``, commit
+2c70108, 2026-12-26 06:40 UTC, and the same deck on the netlist of commit
+95edf65, 06:40 UTC). The figures below run from the en edge.
+
+==============================  ==============  ==============  ==============  ==============
+Figure                          tt              ss_hot          ss_cold         ff_cold
+==============================  ==============  ==============  ==============  ==============
+vcm settled                     0.838 V         0.816 V         0.848 V         0.863 V
+vcm at 24 ns, from VSS          0.812 V         0.763 V         0.794 V         0.853 V
+vcm at 24 ns, from VDD          0.838 V         0.819 V         0.848 V         0.860 V
+within 10 mV, from VSS          30.6 ns         38.9 ns         38.2 ns         24.1 ns
+within 10 mV, from VDD          14.0 ns         15.6 ns         11.7 ns         12.1 ns
+==============================  ==============  ==============  ==============  ==============
+
+From VDD the replica diode conducts hard and pulls vcm to within 50 mV in
+about 6 ns. From VSS the diode carries little current until vcm nears its
+level, so the coupling capacitors charge mostly through XRtop, and vcm
+settles two to three times more slowly. divide_drive reads its periods from
+24 ns, when vcm is still up to 53 mV low at ss_hot, and it divides without
+failure at both of its corners (the table below).
+
+The rows that the change can move were run once more, one bench at one
+corner (``signoff sim signoff/armtank.toml BENCH --corner C``), on commit
+5d0e6e8 (2026-12-26 06:15 UTC to 06:26 UTC) and on the netlist of commit
+95edf65 (06:26 UTC to 06:36 UTC). divide_drive ran its 10 mismatch samples
+a corner, and the benches with a core ran it extracted. The last two columns
+name the level at which vcm waits while disabled.
+
+==========================  ========  ============  ============
+Row, figure                 Corner    from VDD      from VSS
+==========================  ========  ============  ============
+divide_core, failures       tt        0             0
+divide_core, failures       ss_cold   0             0
+divide_core, failures       ss_hot    not run       0
+divide_drive, failures      ss_hot    0             0
+divide_drive, failures      ss_cold   0             0
+divide_drive, edge_ns       ss_hot    0.0325 ns     0.0325 ns
+divide_drive, edge_ns       ss_cold   0.0301 ns     0.0305 ns
+function_typical            tt        2.4346 GHz    2.4346 GHz
+count, count_error          tt        0.731         0.731
+startup, time_ns            ss_cold   10.42 ns      10.41 ns
+power, total                tt        5.047 mW      5.047 mW
+==========================  ========  ============  ============
+
 One divide_drive run (one seed, five frequencies) took 0.20 CPU minutes at
 ss_hot and at ss_cold, so the row costs about 4 CPU minutes for both corners
 with 10 seeds.
@@ -1151,6 +1294,21 @@ Tail in triode at ss_cold
   against tt. A diode-connected NMOS at the divider's foot now makes vcm
   follow the clock-pair gate-source voltage.
 
+Clock gates over their running level after an enable
+  With en low the vcm divider drew no current and left vcm at VDD, so the
+  AC-coupled clock gates waited at VDD and came down to their running level
+  through the 10 kOhm bias resistors over some 20 ns. The tank reaches nearly
+  its final swing 5.5 ns to 7 ns after the en edge, while the gates were still
+  about 0.3 V high. The first stage's clock pairs then reached 1.620 V gate to
+  bulk at ss_cold on the extracted core and 1.643 V at ff_cold on the
+  schematic, over the stress row's 1.6 V. A PMOS switch now takes the divider
+  off VDD and a least-width NMOS holds vcm at VSS while en is low, so the
+  gates rise to their running level from below. The clock pairs' worst over
+  the en rise is now 1.320 V at ss_cold (extracted) and 1.420 V at ff_cold
+  (schematic), the disabled bias block still draws only leakage, and XRtop
+  was shortened to keep the running vcm. From VSS, vcm settles more slowly
+  than it did from VDD (section 2.4).
+
 2.6 Planted fault
 -----------------
 
@@ -1172,6 +1330,11 @@ reruns the divide_drive row on a patched copy in every CI run.
 - No layout exists, and the wire loads in prescaler.spice are estimates.
 - The div4 edge has not yet been measured in the whole testbench at ss_hot
   (band 0, vtune at VDD).
+- vcm settles within 10 mV of its level 24 ns (ff_cold) to 39 ns (ss_hot)
+  after an enable edge, against 12 ns to 16 ns when it started from VDD
+  (section 2.4), so the latch tails run with less headroom over that time.
+  A faster charge path that stops short of the running level would shorten
+  it.
 
 
 3 Coil synthesis
@@ -1888,7 +2051,8 @@ the varactor cells (sg13_hv_svaricap) are not MOS cards and are not judged.
 The figures are enable_worst_v, up_worst_v, down_worst_v, band0_worst_v and
 band7_worst_v, and ``stress.worst_v``, the worst over the three events, which
 the own row stress holds at most 1.6 V at every corner. Section 1.4.1 gives
-the figures of the bank with plate ties.
+the figures of the bank with plate ties and of the prescaler with vcm held at
+VSS while disabled.
 
 In its first form the bench ran band 0 and band 7 from start-up for 25 ns
 each. It was first run on the core whose off plates sat at VDD
