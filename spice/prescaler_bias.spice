@@ -4,7 +4,7 @@
 .subckt prescaler_bias ipre en vbn vcm VDD VSS
 
 * enable inverter
-XMip   enb en   VDD VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1    $ drives three small gates
+XMip   enb en   VDD VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1    $ drives the gates of XMoff, XMtop and XMpark
 XMin   enb en   VSS VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1    $ as XMip
 
 * tail reference
