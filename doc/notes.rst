@@ -2126,9 +2126,303 @@ tuning startup_wave pushing``, commit 329d591, 2026-12-26 00:02 UTC) read
 ss_hot, -109.0 MHz/V at ff_cold and -164.0 MHz/V against 156.7 MHz/V at
 ss_cold (ratio -1.05). At the slow cold corners a supply ripple therefore
 moves the frequency a little more than the same ripple on vtune (datasheet,
-section 4.7). The
-frequency is the mean of the two vtune windows at VDD, and the drift the
-largest change between the halves of a window.
+section 4.7). The frequency is the mean of the two vtune windows at VDD,
+and the drift the largest change between the halves of a window.
+
+
+5.9 Time step and lead-in
+-------------------------
+
+Each bench runs at the largest transient step that keeps its figure, and the
+benches whose tank starts near its final swing from a 15 mA kick are read
+earlier. Every bench whose step or lead-in changed since commit 7f68671 was
+run at tt on its committed deck and on a copy in which the transient step,
+its print step and its maximum step are 2 ps. Nothing else differs between
+the two decks, and both run through signoff on the same netlists (the
+extracted core, with the schematic of the prescaler cells) and corner.
+
+band_step and stress take their step from the parameter tstep, so their 2 ps
+runs are the committed deck with ``--at tstep=2p``. The 2 ps decks of
+coverage, divide_core and whole, and the decks of swing and core_alone of
+commit 7f68671 (10 mV kick, 30 ns run, read from 24 ns to 30 ns), were run from
+copies of signoff/armtank.toml and signoff/vco_core.toml under build/ci, whose
+benches name those decks. The copies differ from the committed configurations
+in the deck paths and in time-outs three times as long, and they are not kept
+in the repository.
+
+5.9.1 Runs
+~~~~~~~~~~
+
+Every run started on 2026-12-26 with PDK_ROOT on the kit overlay of
+``make kit``. Each ngspice run had one thread, and at most two ran at a time
+on four cores that other jobs shared, so the times are those of a loaded
+machine. A command without ``-j`` ran with ``-j 1``, and each also took
+``--out build/ci/runs/NAME``. The CPU time is the user and system time of
+``/usr/bin/time -v`` over the whole command, so it holds signoff's netlist
+preparation (about 2 s) and the post script. R24 and R25 cover the five
+corners of signoff/armtank.toml, and their CPU time is the sum of the five
+runs. Commit caf8a06 differs from 97a2392 only in the step of the stress
+deck, so R21 to R24 and R30 run the deck of 97a2392 at the step of their
+``--at`` value. The runs are listed below.
+
+===  ===========================================================================  =======  =====  =======  ========
+Run  Command                                                                      Commit   Start  CPU (s)  Wall (s)
+===  ===========================================================================  =======  =====  =======  ========
+R1   signoff sim signoff/armtank.toml whole --corner tt                           97a2392  06:05  156      155
+R2   signoff sim build/ci/armtank_ref.toml whole --corner tt                      97a2392  06:04  206      206
+R3   signoff sim signoff/armtank.toml coverage --corner tt                        97a2392  06:08  88       88
+R4   signoff sim build/ci/armtank_ref.toml coverage --corner tt                   97a2392  06:08  111      111
+R5   signoff sim signoff/armtank.toml coverage --corner ss_hot_lowcap             97a2392  06:15  84       84
+R6   signoff sim build/ci/armtank_ref.toml coverage --corner ss_hot_lowcap        97a2392  06:15  106      106
+R7   signoff sim signoff/armtank.toml coverage --corner ff_cold                   97a2392  06:16  85       86
+R8   signoff sim build/ci/armtank_ref.toml coverage --corner ff_cold              97a2392  06:16  105      105
+R9   signoff sim signoff/armtank.toml divide_core --corner tt                     97a2392  06:10  72       71
+R10  signoff sim build/ci/armtank_ref.toml divide_core --corner tt                97a2392  06:09  112      112
+R11  signoff sim signoff/armtank.toml band_step --corner tt                       97a2392  06:11  44       44
+R12  signoff sim build/ci/armtank_ref.toml band_step --corner tt --at tstep=2p    97a2392  06:04  79       79
+R13  signoff sim signoff/armtank.toml stress --corner tt                          97a2392  06:11  23       23
+R14  signoff sim build/ci/armtank_ref.toml stress --corner tt --at tstep=4p       97a2392  06:18  26       26
+R15  signoff sim build/ci/armtank_ref.toml stress --corner tt --at tstep=3p       97a2392  06:18  30       30
+R16  signoff sim build/ci/armtank_ref.toml stress --corner tt --at tstep=2p       97a2392  06:11  45       45
+R17  signoff sim signoff/armtank.toml stress --corner ff_cold                     97a2392  06:14  27       27
+R18  signoff sim build/ci/armtank_ref.toml stress --corner ff_cold --at tstep=4p  97a2392  06:18  27       27
+R19  signoff sim build/ci/armtank_ref.toml stress --corner ff_cold --at tstep=3p  97a2392  06:18  31       31
+R20  signoff sim build/ci/armtank_ref.toml stress --corner ff_cold --at tstep=2p  97a2392  06:14  44       44
+R21  signoff sim build/ci/armtank_ref.toml stress --corner ff_cold --at tstep=1p  caf8a06  06:27  82       82
+R22  signoff sim build/ci/armtank_ref.toml stress --corner ss_cold --at tstep=2p  caf8a06  06:26  42       42
+R23  signoff sim build/ci/armtank_ref.toml stress --corner ss_cold --at tstep=1p  caf8a06  06:27  82       83
+R24  signoff sim -j 2 build/ci/armtank_ref.toml stress --at tstep=5p              caf8a06  06:24  106      68
+R25  signoff sim -j 2 signoff/armtank.toml stress                                 caf8a06  06:23  151      92
+R26  signoff sim signoff/armtank.toml swing --corner tt                           97a2392  06:12  46       45
+R27  signoff sim build/ci/armtank_ref.toml swing --corner tt                      97a2392  06:12  74       74
+R28  signoff sim signoff/vco_core.toml core_alone --corner tt                     97a2392  06:13  46       46
+R29  signoff sim build/ci/vco_core_ref.toml core_alone --corner tt                97a2392  06:13  74       74
+R30  signoff sim signoff/armtank.toml stress --corner ss_cold --at tstep=5p       caf8a06  06:32  25       25
+===  ===========================================================================  =======  =====  =======  ========
+
+5.9.2 Coverage
+~~~~~~~~~~~~~~
+
+Coverage keeps the 2.5 ps step only if neither end of its span moves by more
+than 0.05% against a 2 ps step at tt. the table below gives every band at tt, at
+vtune = 0 V (low) and VDD (high), from R4 (2 ps) and R3 (2.5 ps).
+
+====  ==============  ==============  ========  ==============  ==============  ========
+Band  Low, 2 ps       Low, 2.5 ps     Change    High, 2 ps      High, 2.5 ps    Change
+====  ==============  ==============  ========  ==============  ==============  ========
+0     2.59584 GHz     2.59538 GHz     -0.018%   2.80072 GHz     2.80018 GHz     -0.019%
+1     2.50939 GHz     2.50897 GHz     -0.017%   2.69622 GHz     2.69572 GHz     -0.019%
+2     2.42890 GHz     2.42850 GHz     -0.016%   2.59967 GHz     2.59921 GHz     -0.018%
+3     2.35628 GHz     2.35592 GHz     -0.015%   2.51314 GHz     2.51271 GHz     -0.017%
+4     2.28718 GHz     2.28684 GHz     -0.015%   2.43151 GHz     2.43112 GHz     -0.016%
+5     2.22462 GHz     2.22431 GHz     -0.014%   2.35825 GHz     2.35788 GHz     -0.016%
+6     2.16589 GHz     2.16559 GHz     -0.014%   2.28988 GHz     2.28954 GHz     -0.015%
+7     2.11187 GHz     2.11159 GHz     -0.013%   2.22731 GHz     2.22700 GHz     -0.014%
+====  ==============  ==============  ========  ==============  ==============  ========
+
+The ends of the span were also taken at the corners that come closest to the
+limits, ss_hot_lowcap for the low end and ff_cold for the high end. They are
+given below from R4 and R3 (tt), R6 and R5 (ss_hot_lowcap) and R8
+and R7 (ff_cold), each pair at 2 ps and 2.5 ps.
+
+=============  ============  ============  ========  ============  ============  ========
+Corner         low, 2 ps     low, 2.5 ps   Change    high, 2 ps    high, 2.5 ps  Change
+=============  ============  ============  ========  ============  ============  ========
+tt             2.11187       2.11159       -0.013%   2.80072       2.80018       -0.019%
+ss_hot_lowcap  2.19585       2.19554       -0.014%   2.88996       2.88934       -0.021%
+ff_cold        2.09232       2.09206       -0.012%   2.68971       2.68928       -0.016%
+=============  ============  ============  ========  ============  ============  ========
+
+The 2.5 ps step reads every frequency 0.012% to 0.022% low, well within
+0.05%, and the shift is nearly the same in every band, so the overlaps do not
+change. settle_pct is 0.0214% in both runs at tt. Coverage keeps 2.5 ps.
+
+5.9.3 Division
+~~~~~~~~~~~~~~
+
+divide_core prints the tank frequency and the ratio of the tank to div4 for
+each of its ten cases, given below from R10 (2 ps) and R9 (3 ps).
+
+=========  ===========  ===========  ========  ==========  ==========
+Case       GHz, 2 ps    GHz, 3 ps    Change    Ratio 2 ps  Ratio 3 ps
+=========  ===========  ===========  ========  ==========  ==========
+b0_mid     2.69534      2.69425      -0.040%   3.99928     3.99928
+b1_mid     2.60129      2.60027      -0.039%   3.99941     3.99941
+b2_mid     2.51390      2.51296      -0.037%   3.99954     3.99954
+b3_mid     2.43522      2.43435      -0.036%   3.99981     3.99981
+b4_mid     2.36053      2.35972      -0.034%   3.99987     3.99987
+b5_mid     2.29319      2.29244      -0.033%   3.99978     3.99978
+b6_mid     2.23000      2.22931      -0.031%   3.99991     3.99991
+b7_mid     2.17205      2.17140      -0.030%   4.00005     4.00006
+b0_high    2.80073      2.79956      -0.042%   3.99949     3.99949
+b7_low     2.11210      2.11149      -0.029%   4.00018     4.00018
+=========  ===========  ===========  ========  ==========  ==========
+
+failures is 0 in both runs. The ratios agree within 0.00001, against the 1%
+tolerance of the post script, so divide_core keeps 3 ps. Its frequencies are
+not judged, and they read 0.029% to 0.042% low at 3 ps.
+
+5.9.4 Whole circuit
+~~~~~~~~~~~~~~~~~~~
+
+The whole bench prints the counter's result and the figures that its post
+script takes from the gate, given below from R2 (2 ps) and R1 (3 ps).
+
+==============  ============  ============
+Figure          2 ps          3 ps
+==============  ============  ============
+count           121           121
+done_ns         311.057       311.056
+freq_ghz        2.43525       2.43462
+div4_mhz        608.814       608.654
+divide_ratio    4             4
+div4_edge_ns    0.02116       0.02120
+expected_count  121.763       121.731
+count_error     0.763         0.731
+==============  ============  ============
+
+The count and the time of done are the same at both steps. The frequency reads
+0.026% low at 3 ps, so count_error moves by 0.032 against its limit of 2.
+whole keeps 3 ps.
+
+5.9.5 Band change
+~~~~~~~~~~~~~~~~~
+
+band_step prints the settling time and the fitted settled frequency of each
+direction, given below from R12 (2 ps) and R11 (4 ps).
+
+==============  ============  ============  ==========
+Figure          2 ps          4 ps          Change
+==============  ============  ============  ==========
+up_settle_ns    4.114         3.668         -0.446 ns
+up_final_ghz    2.17229       2.17074       -0.071%
+down_settle_ns  7.524         7.539         +0.015 ns
+down_final_ghz  2.69475       2.69252       -0.083%
+settle_ns       7.524         7.539         +0.015 ns
+==============  ============  ============  ==========
+
+settle_ns moves by 0.015 ns. The up figure moves by 0.45 ns, one cycle of
+band 7, and the figure can be late by a group of four cycles (1.8 ns) at any
+step. The settled frequency reads 0.07% to 0.08% low at 4 ps, which the
+settling time does not see, because each run compares its cycles with its own
+fitted frequency. band_step keeps 4 ps.
+
+5.9.6 Device voltages
+~~~~~~~~~~~~~~~~~~~~~
+
+stress prints the worst device voltage of each event window and of steady
+band 0 and band 7. The table below gives them at tt from R16 (2 ps), R15 (3 ps),
+R14 (4 ps) and R13 (5 ps).
+
+==============  ========  ========  ========  ========
+Figure          2 ps      3 ps      4 ps      5 ps
+==============  ========  ========  ========  ========
+enable_worst_v  1.5211 V  1.5205 V  1.5198 V  1.5184 V
+up_worst_v      1.2740 V  1.2748 V  1.2755 V  1.2787 V
+down_worst_v    1.3572 V  1.3558 V  1.3505 V  1.3489 V
+band0_worst_v   1.3067 V  1.3064 V  1.3056 V  1.3047 V
+band7_worst_v   1.2571 V  1.2567 V  1.2563 V  1.2553 V
+worst_v         1.5211 V  1.5205 V  1.5198 V  1.5184 V
+==============  ========  ========  ========  ========
+
+ff_cold gives the highest voltages of the corners that the row meets, so it
+was run from 1 ps to 5 ps, as given below from R21 (1 ps), R20
+(2 ps), R19 (3 ps), R18 (4 ps) and R17 (5 ps).
+
+==============  ========  ========  ========  ========  ========
+Figure          1 ps      2 ps      3 ps      4 ps      5 ps
+==============  ========  ========  ========  ========  ========
+enable_worst_v  1.5820 V  1.5817 V  1.5810 V  1.5800 V  1.5793 V
+up_worst_v      1.3534 V  1.3434 V  1.3336 V  1.3313 V  1.3347 V
+down_worst_v    1.4225 V  1.4236 V  1.4257 V  1.4275 V  1.4275 V
+band0_worst_v   1.3928 V  1.3925 V  1.3918 V  1.3909 V  1.3907 V
+band7_worst_v   1.3150 V  1.3146 V  1.3141 V  1.3132 V  1.3128 V
+worst_v         1.5820 V  1.5817 V  1.5810 V  1.5800 V  1.5793 V
+==============  ========  ========  ========  ========  ========
+
+In every run the worst voltage is that of the enable window, gate to bulk of
+a clock device of the first prescaler latch (xdut.xpre.xm1), at 6.8 ns to
+8.4 ns. It rises toward the 1 ps figure as the step falls. 5 ps reads it
+2.3 mV to 2.7 mV under 2 ps, and 3 ps within 0.7 mV, so the bench runs at
+3 ps (commit caf8a06). The five corners at both steps are given
+below from R24 (5 ps) and R25 (3 ps), with R22 and R23 at ss_cold.
+
+=============  ========  ========  ========  ========
+Corner         5 ps      3 ps      2 ps      1 ps
+=============  ========  ========  ========  ========
+tt             1.5184 V  1.5205 V  ..        ..
+ss_hot         1.4649 V  1.4670 V  ..        ..
+ss_cold        1.6200 V  1.6217 V  1.6223 V  1.6225 V
+ff_cold        1.5793 V  1.5810 V  ..        ..
+ss_hot_lowcap  1.4125 V  1.4142 V  ..        ..
+=============  ========  ========  ========  ========
+
+These runs were made before the prescaler's vcm was parked at VSS while
+disabled (section 2.5, findings), and on that core the stress row missed its
+1.6 V limit at ss_cold at every step. Four devices were over it in the enable
+window, gate to bulk of both clock pairs of the first prescaler latch
+(xdut.xpre.xm1 and xdut.xpre.xs1, 1.6205 V to 1.6217 V at 3 ps, at 7.8 ns to
+8.0 ns). The step was not the cause, since the 5 ps step of commit 97a2392
+read 1.6200 V there as well, on the copy of the configuration (R24) and on
+signoff/armtank.toml itself (R30). With the fix, the enable window falls by
+about 0.2 V and the band 7 to 0 window sets the worst figure at the cold
+corners. At ff_cold that line reads 1.4257 V at 3 ps against 1.4236 V at
+2 ps and 1.4225 V at 1 ps, so the 3 ps step reads it at most 3.2 mV high. The
+step comparison was not repeated on the final core.
+
+The band 0 to 7 line (up_worst_v) is set within 30 ps of the opening of its
+window at 26.06 ns, and it moves by tens of mV with the step (1.3347 V,
+1.3877 V, 1.4027 V and 1.4068 V at 5, 3, 2 and 1 ps at ss_cold) without
+settling at 2 ps. It stays under the enable figure at every corner and step,
+so worst_v does not depend on it, but the line itself is not resolved at
+3 ps.
+
+5.9.7 Swing
+~~~~~~~~~~~
+
+swing and core_alone keep their 2 ps step, and their lead-in falls from a
+30 ns run read from 24 ns to 30 ns to an 18 ns run read from 12 ns to 18 ns.
+Their amplitudes are given below from R27 and R29 (30 ns) and R26
+and R28 (18 ns).
+
+===========  ==========  ==========  ==========  ==========  ==========  ==========
+Case         swing 30    swing 18    Change      core 30     core 18     Change
+===========  ==========  ==========  ==========  ==========  ==========  ==========
+band 0, lo   840.760 mV  840.745 mV  -0.015 mV   840.759 mV  840.743 mV  -0.016 mV
+band 0, hi   902.240 mV  902.220 mV  -0.020 mV   902.236 mV  902.217 mV  -0.019 mV
+band 7, lo   654.151 mV  654.286 mV  +0.135 mV   654.152 mV  654.286 mV  +0.134 mV
+band 7, hi   692.372 mV  692.419 mV  +0.047 mV   692.372 mV  692.419 mV  +0.047 mV
+amplitude    654.151 mV  654.286 mV  +0.135 mV   654.152 mV  654.286 mV  +0.134 mV
+===========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The shorter lead-in reads every amplitude within 0.14 mV (0.021%) of the
+30 ns run, so both benches keep 18 ns.
+
+5.9.8 Run time
+~~~~~~~~~~~~~~
+
+The step and run length that each bench keeps, and the CPU time of one run
+at tt against the 2 ps run (or the 30 ns run of swing and core_alone), are
+given below.
+
+===========  ======  ========  ============  ============  ============  =====
+Bench        Step    Run       Largest move  CPU, kept     CPU, 2 ps     Ratio
+===========  ======  ========  ============  ============  ============  =====
+coverage     2.5 ps  10.5 ns   -0.019%       88 s (R3)     111 s (R4)    0.79
+divide_core  3 ps    16 ns     0.00001       72 s (R9)     112 s (R10)   0.64
+whole        3 ps    314 ns    -0.032        156 s (R1)    206 s (R2)    0.76
+band_step    4 ps    60.5 ns   +0.015 ns     44 s (R11)    79 s (R12)    0.56
+stress       3 ps    67 ns     -0.6 mV       30 s (R15)    45 s (R16)    0.67
+swing        2 ps    18 ns     +0.135 mV     46 s (R26)    74 s (R27)    0.62
+core_alone   2 ps    18 ns     +0.134 mV     46 s (R28)    74 s (R29)    0.62
+===========  ======  ========  ============  ============  ============  =====
+
+The largest move is that of the bench's judged figure (the ends for coverage,
+the ratio for divide_core, count_error for whole). The 3 ps step of stress
+costs 44 s of CPU over the five corners against 5 ps (R25 against R24). The
+decks of coverage, divide_core, whole, band_step and stress of commit 7f68671
+were not run, so the table gives the saving of the step alone for those
+benches, not the whole saving against that commit.
 
 
 6 Integration findings
