@@ -17,7 +17,8 @@ specification added row 17. Rows 18 to 24 of that review concern the
 quadrature version and the assembled macro, which are not built yet, so they
 are not in the table. A review of the biased bank and the CI time added rows
 25 to 29. Each row below gives the failing case, its severity, the fix taken
-into the design, and the bench, test or run that covers it.
+into the design, and the bench, test or run that covers it. Row 30 was found
+by the stress bench while the bank of rows 25 and 27 was being checked.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,20 @@ into the design, and the bench, test or run that covers it.
        stress row keeps at least 13 mV of margin at the CI corners.
      - The crossings run on the final bank (design notes, section 1.4.1;
        README).
+   * - 30
+     - The stress bench's en rise found a fault outside the bank. With en
+       low the prescaler's vcm divider drew no current and left vcm at VDD,
+       so the AC-coupled clock gates of the first stage waited at VDD. The
+       tank is near its final swing 5.5 ns to 7 ns after en rises, while the
+       gates were still about 0.3 V above their running level, and the clock
+       pairs reached 1.620 V gate to bulk at ss_cold on the extracted core
+       (1.643 V at ff_cold on the schematic).
+     - high
+     - A PMOS switch takes the vcm divider off VDD and a least-width NMOS
+       holds vcm at VSS while en is low, so the clock gates rise to their
+       running level from below and the disabled prescaler still draws only
+       leakage (design notes, section 2.5).
+     - The stress bench across an en rise at every corner.
 
 2. CI time
 ==========

@@ -569,6 +569,44 @@ the plates on vb. The lowest level is reached in the first cycles after the
 bits fall, before the ties have charged the plates. The plates are under
 -0.3 V for at most 0.7 ns in all, within 2.3 ns of the edge.
 
+The bank's own corners left the CI configuration and run in ``make
+crossings``, which runs stress, band_step and coverage at ff_cold_highcap,
+ss_cold_lowcap and ss_cold_fastpass on the extracted core. The run on commit
+dfd1394 (2026-12-26 06:46 UTC to 06:56 UTC, ``make crossings SIM_JOBS=4``,
+stress at its 3 ps step) gave the figures below. The plate levels are the
+range over the six plates of their mean over the last 5 ns of each window,
+and the extremes are over every plate and the whole window.
+
+==============================  ============================  ============================  ============================
+Figure                          ff_cold_highcap               ss_cold_lowcap                ss_cold_fastpass
+==============================  ============================  ============================  ============================
+en rise, worst                  1.395 V, vcm switch, VDS      1.327 V, clock pair, VGB      1.349 V, clock pair, VGB
+band 0 to 7, worst              1.319 V, bit-0 inverter, VDS  1.353 V, clock pair, VGB      1.376 V, clock pair, VGB
+band 7 to 0, worst              1.418 V, bit-1 tie, VGS       1.372 V, clock pair, VGB      1.378 V, clock pair, VGB
+steady band 0, worst            1.374 V                       1.326 V                       1.348 V
+steady band 7, worst            1.314 V                       1.240 V                       1.249 V
+plates after en rise (off)      0.371 to 0.393 V              0.374 to 0.385 V              0.373 to 0.384 V
+plates after band 0 to 7        -0.001 to 0.000 V             -0.001 to 0.000 V             -0.001 to 0.000 V
+plates after band 7 to 0        0.376 to 0.381 V              0.374 to 0.380 V              0.374 to 0.380 V
+off plate, highest              0.918 V                       0.899 V                       0.910 V
+lowest, after band 7 to 0       -0.531 V                      -0.602 V                      -0.601 V
+band_step settle_ns             8.92 ns                       7.27 ns                       7.27 ns
+coverage low_ghz                2.0175 GHz (11.5%)            2.1708 GHz (4.8%)             2.1712 GHz (4.8%)
+coverage high_ghz               2.6866 GHz (3.3%)             2.8184 GHz (8.4%)             2.8191 GHz (8.4%)
+==============================  ============================  ============================  ============================
+
+At ff_cold_highcap the band 7 to 0 figure is the bit-1 tie, its gate rising
+to VDD against its source at the rppd, which follows the plate under VSS
+0.3 ns after the bit falls. The band 0 to 7 figure there is the bit-0
+inverter's PMOS as its output falls. The clock pairs of the first prescaler
+stage set every figure at the two cold corners. The worst of the three
+corners is 1.418 V, 0.182 V under the row's limit, and under the ff_cold
+figure of the CI run (section 5.3), so the crossing does not eat the margin
+of the CI corners. The same run read band_step 8.92 ns at ff_cold_slowpass
+and ff_cold_highcap, the longest of its nine corners, and swing, startup,
+divide_drive and whole
+met their rows at every crossing corner (the logs in build/crossings).
+
 1.5 Open items
 --------------
 
