@@ -143,13 +143,17 @@ wide-line spacing with the project's own script, signs the core off
 (`signoff/vco_core.toml`) and resimulates coverage and swing at tt on the
 extracted netlist against the schematic. `make mc` runs the rows that depend
 on matching with fixed-seed mismatch samples, and `make crossings` runs each
-block's shortest bench at corners between the locked ones. Neither is part of
-CI, and their logs are left in build/mc and build/crossings. `make
+block's shortest bench at corners between the locked ones, with stress,
+band_step and coverage at the bank's own corners (ff_cold_highcap,
+ss_cold_lowcap and ss_cold_fastpass). Neither is part of CI, and their logs
+are left in build/mc and build/crossings. `make crossings` is run again
+whenever the bank or the tank wiring changes. `make
 counter-flow` takes the counter through the stock OpenROAD flow in
 build/counter_flow and prints the three logic figures, as the bench
 counter_flow does in CI. `make datasheet` makes the datasheet's runs in
-build/datasheet and writes `doc/datasheet.rst` and its plots from them. CI runs `.ci/run`, which installs what the
-project needs and calls `make check`.
+build/datasheet and writes `doc/datasheet.rst` and its plots from them. CI
+runs `.ci/run`, which installs what the project needs and calls `make
+check`.
 
 `make test-rtl` runs the counter's boundary testbench, `make counter-bench`
 its own bench around the VCO model and `make counter-reset` its reset test.
