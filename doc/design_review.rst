@@ -227,7 +227,9 @@ by the stress bench while the bank of rows 25 and 27 was being checked.
        the MIM. The rppd takes the first cycles' difference after a bit
        falls, and the pull-downs share the switch's gate, so a rising bit
        collapses the swing before the plate level falls (design notes,
-       section 1.4.1).
+       section 1.4.1). The worst device of the macro reads 1.428 V in the
+       final CI run (bit-1 tie, band 7 to 0, ff_cold), against 1.816 V for
+       the bank on vb over the same bench (schematic, ff_cold).
      - The stress bench through band 0 to 7 and 7 to 0 while oscillating at
        vtune = VDD, read over each event and the 20 ns after it, at every
        corner of CI on the extracted core, at ff_cold on the schematic and
@@ -293,39 +295,51 @@ by the stress bench while the bank of rows 25 and 27 was being checked.
 2. CI time
 ==========
 
-The final CI run (2026-12-25, clean clone of commit 872844c, 8 cores) took
-2012 s (33.5 minutes) after installation, while ``make datasheet`` ran four
-more ngspice processes on the same machine. The two configurations ran side
-by side. armtank's spec check took 1730 s and its three faults 168 s, and
-vco_core (DRC, LVS, extraction, its own row at three corners and its fault)
-passed within that time. The run time of each bench, summed over its runs at
-every corner of its rows, is given below against the CI run of commit
-db9e2f7 (1342 s on a machine running nothing else) and the plan's estimate.
-The times are wall times of runs that share the cores, taken from the times
-of each run's files. The run of 872844c shared the machine with make
-datasheet, so its times are longer than an idle machine would give, and the
-CI time on an idle machine was not measured for this commit.
+A clean-clone CI run of commit 7f68671 (2026-12-26 05:43 UTC, empty HOME)
+took 2401 s after installation and 144.6 CPU minutes (``time bash .ci/run``:
+143.2 user, 1.4 system), pinned to four cores of this 8-core machine while
+the other four ran other simulations. The final CI run of commit 7fead2b on
+the same machine (2026-12-26 07:16 UTC, empty HOME, all 8 cores and nothing
+else running) took 866 s after installation and 69.0 CPU minutes (68.1 user,
+0.9 system), 0.48 of the former. A run of commit fb0de3e, pinned to the same
+four cores as the run of 7f68671, took 64.8 CPU minutes. That commit had the
+five corners, steps and lead-ins of the final one, with stress at 5 ps and
+the prescaler's vcm still at VDD while disabled, and its stress row failed at
+ss_cold (design notes, section 2.5).
 
-=================  ======  ============  =====================  ==============
-Bench              Runs    Minutes       db9e2f7 run (minutes)  Plan estimate
-=================  ======  ============  =====================  ==============
-coverage           8       43.9          31.2                   16
-divide_core        8       40.8          23.4                   10
-divide_drive       20      7.9           4.9                    15
-whole              8       69.8          40.0                   22
-power              1       9.1           6.3                    8
-band_step          8       22.6          13.7                   not planned
-stress             8       7.6           not built              not planned
-swing and startup  2       4.4           2.2                    3
-model              1       2.5           1.6                    10
-noise              1       0.6           0.5                    with swing
-counter_flow       1       2.3           1.6                    7, with the
-counter_bench      1       1.3           0.9                    logic bench
-counter_reset      1       0.0           0.0                    and reset
-=================  ======  ============  =====================  ==============
+The run time of each bench, summed over its runs at every corner of its rows,
+is given below for both runs. The times are wall times of runs that share the
+cores, taken from the times of each run's files, and the model bench and the
+counter flow use more than one core.
 
-The model bench runs up to three ngspice processes at once, and the counter
-flow uses three cores, so their CPU time is about twice their wall time.
-signoff starts the runs in the order of the locked rows, so the power bench,
-whose counter run is the longest single run, starts after the whole bench's
-runs are dispatched.
+=====================  ===========  ===============  ===========  ===============
+Bench                  7f68671      7f68671          7fead2b      7fead2b
+                       runs         minutes          runs         minutes
+=====================  ===========  ===============  ===========  ===============
+whole                  8            42.9             5            15.7
+coverage               8            30.0             5            9.4
+divide_core            8            23.4             5            6.5
+band_step              8            13.6             5            3.8
+power                  1            7.1              1            7.4
+stress                 8            4.9              5            2.5
+divide_drive           20           4.9              20           5.1
+swing and startup      2            2.2              2            2.3
+model                  1            1.8              1            1.3
+counter_flow           1            1.6              1            1.4
+counter_bench          1            1.0              1            0.8
+noise                  1            0.5              1            0.5
+counter_reset          1            0.1              1            0.0
+faults of armtank      3 faults     19.4             3 faults     12.3
+core_alone (vco_core)  3            8.1              3            3.7
+bank_plate_open        1            0.5              1            0.4
+total                               162.0                         73.1
+=====================  ===========  ===============  ===========  ===============
+
+Five corners in place of eight cut whole, coverage, divide_core, band_step
+and stress by 3/8. The time steps alone cut one run of those benches at tt
+by 21% to 44% of its CPU time against 2 ps (design notes, section 5.9), and
+the shorter lead-ins were not timed on their own. Where more runs than cores were active, a run's wall time
+holds the time it waited, and the run of 7f68671 had four cores, so its
+per-bench minutes are inflated more than those of the final run. The CPU
+times above are the comparison. On a machine half as fast the final CI would
+need about 140 CPU minutes, about 70 minutes on 2 cores.

@@ -1207,7 +1207,9 @@ divide_drive.edge_ns (20% to 80%)   0.057 ns          0.052 ns           0.042 n
 ==================================  ================  =================  ========================
 
 The specification's limit for the div4 edge is 0.35 ns at every corner. The
-same testbench with the drive halved to 100 mV peak differential also divided
+table comes from an earlier run whose commit is not recorded. The CI run of
+section 5 (commit 7fead2b) read a slowest edge of 0.032 ns at ss_hot and
+0.030 ns at ss_cold over its ten samples each. The same testbench with the drive halved to 100 mV peak differential also divided
 at every frequency, at ss_hot and ss_cold with 10 seeds and, without
 mismatch, at three crossings (ff at 1.14 V and 85 C with best-case passives,
 ss at 1.14 V and -40 C with best-case passives, ff_cold with worst-case
@@ -1906,10 +1908,11 @@ Model hang in Icarus
 5 Whole circuit
 ===============
 
-The figures of this chapter come from one CI run of 2026-12-25 (``.ci/run``
-on a clean clone of commit 872844c, ``signoff run signoff/armtank.toml``),
-on the core with the bank on its bias line and the larger bank of section
-1.6.9. The VCO core is simulated on its extraction (section 1.6.4) with the
+The figures of this chapter come from one CI run of 2026-12-26 (``.ci/run``
+on a clean clone of commit 7fead2b, ``signoff run signoff/armtank.toml``),
+on the core with the plate ties of section 1.1 and the larger bank of
+section 1.6.9, at the five corners of signoff/armtank.toml. The bank's own
+corners are given from ``make crossings`` where marked (section 1.4.1). The VCO core is simulated on its extraction (section 1.6.4) with the
 1.867 nH coil, and the prescaler chain on its schematic. Every bench loads
 the tank with the prescaler chain and 20 fF on each output, and div4 with the
 counter's clock input as synthesized (section 2.3).
@@ -1925,16 +1928,20 @@ corner, with the margin of each coverage end against its limit.
 =================  ========  ======  =========  ======  =====================  ============
 Corner             low_ghz   margin  high_ghz   margin  divide_core.failures   band 3, mid
 =================  ========  ======  =========  ======  =====================  ============
-tt                 2.1143    7.3%    2.8034     7.8%    0                      2.4381 GHz
-ss_hot             2.1074    7.6%    2.8886     11.1%   0                      2.4683 GHz
-ss_cold            2.0913    8.3%    2.8172     8.4%    0                      2.4231 GHz
-ff_cold            2.0940    8.2%    2.6921     3.5%    0                      2.3795 GHz
-ss_hot_lowcap      2.1988    3.6%    2.8923     11.2%   0                      2.5252 GHz
-ss_cold_lowcap     2.1740    4.6%    2.8206     8.5%    0                      2.4743 GHz
-ff_cold_highcap    2.0194    11.4%   2.6896     3.4%    0                      2.3333 GHz
-ss_cold_fastpass   2.1744    4.6%    2.8213     8.5%    0                      2.4749 GHz
+tt                 2.1116    7.4%    2.8002     7.7%    0                      2.4344 GHz
+ss_hot             2.1047    7.7%    2.8859     11.0%   0                      2.4643 GHz
+ss_cold            2.0884    8.4%    2.8153     8.3%    0                      2.4196 GHz
+ff_cold            2.0921    8.2%    2.6893     3.4%    0                      2.3767 GHz
+ss_hot_lowcap      2.1955    3.7%    2.8893     11.1%   0                      2.5208 GHz
+ff_cold_highcap    2.0175    11.5%   2.6866     3.3%    crossings run
+ss_cold_lowcap     2.1708    4.8%    2.8184     8.4%    crossings run
+ss_cold_fastpass   2.1712    4.8%    2.8191     8.4%    crossings run
 =================  ========  ======  =========  ======  =====================  ============
 
+The last three rows are the coverage of the ``make crossings`` run on commit
+dfd1394 (2026-12-26 06:55 UTC), which does not run divide_core. The CI run of
+commit 872844c, on the bank with its bias line, read 2.1988 GHz (3.6%) at
+ss_hot_lowcap and 2.6896 GHz (3.4%) at ff_cold_highcap.
 The CI run of commit db9e2f7, on the core with 14 um bank units and five
 varactor cells, kept 2.2% at the low end (2.2289 GHz at ss_hot_lowcap) and
 1.8% at the high end (2.6460 GHz at ff_cold_highcap).
@@ -1943,20 +1950,18 @@ varactor cells, kept 2.2% at the low end (2.2289 GHz at ss_hot_lowcap) and
 ---------
 
 The whole bench runs the macro at band 3 with vtune at VDD/2 and the counter
-in d_cosim, with a 20 MHz reference and window 4. done rises at 406.06 ns at
-every corner, N + 2 reference edges after the edge that first sees test_en.
+in d_cosim, with a 20 MHz reference and window 4. test_en rises at 8 ns, and
+done rises at 311.06 ns at every corner, N + 2 reference edges after the edge
+that first sees test_en. The run is saved from 55 ns, ahead of the gate.
 
 =================  ==========  ======  =================  =============  ============
 Corner             freq_ghz    count   expected count     count_error    div4 edge
 =================  ==========  ======  =================  =============  ============
-tt                 2.4381      122     121.90             0.10           0.021 ns
-ss_hot             2.4687      123     123.43             0.43           0.028 ns
-ss_cold            2.4230      121     121.15             0.15           0.026 ns
-ff_cold            2.3791      119     118.95             0.05           0.016 ns
-ss_hot_lowcap      2.5253      126     126.27             0.27           0.028 ns
-ss_cold_lowcap     2.4741      124     123.70             0.30           0.026 ns
-ff_cold_highcap    2.3329      117     116.65             0.35           0.016 ns
-ss_cold_fastpass   2.4746      124     123.73             0.27           0.026 ns
+tt                 2.4346      121     121.73             0.73           0.021 ns
+ss_hot             2.4647      123     123.24             0.24           0.028 ns
+ss_cold            2.4203      121     121.01             0.01           0.026 ns
+ff_cold            2.3762      119     118.81             0.19           0.016 ns
+ss_hot_lowcap      2.5213      126     126.06             0.06           0.028 ns
 =================  ==========  ======  =================  =============  ============
 
 The expected count is the div4 frequency over the gated 200 ns times 200 ns.
@@ -1967,13 +1972,14 @@ The div4 edge is the slowest 20% to 80% edge into the counter's clock input.
 
 The power bench makes two transistor runs at tt and 1.2 V. The macro in test
 mode at band 3 and vtune = VDD/2, with its div4 load (section 2.3), draws
-4.794 mW over 60 ns to 100 ns, with div4 at 607.9 MHz. The counter,
+4.750 mW over 60 ns to 100 ns, with div4 at 606.9 MHz. The counter,
 synthesized onto sg13g2_stdcell and simulated on the kit's standard-cell
 SPICE, is clocked at that frequency through a copy of cml_to_cmos and draws
 0.298 mW over 16 div4 cycles in its counting state. The bench fails unless
-the lowest count bit toggles through that window. The total is 5.092 mW
-against 8.4 mW. The bank's bias line of that core drew 41 uA of it, and the
-bank with plate ties draws no DC current (section 1.4.1).
+the lowest count bit toggles through that window. The total is 5.047 mW
+against 8.4 mW. The bank with plate ties draws no DC current (section
+1.4.1), where the bias line of the bank before it drew 41 uA, and the CI run
+of commit 872844c read 4.794 mW and 5.092 mW with it.
 
 Before the div4 load of section 2.3, the macro drew 4.869 mW with the clock
 pins of 27 flops and a clock-root buffer (CI run of commit db9e2f7, total
@@ -1987,14 +1993,13 @@ The remaining rows of the same run are given below.
 =================  ==================  ==========================================
 Row                Worst               Other corners
 =================  ==================  ==========================================
-swing              539.3 mV, ss_hot    band 0 781.6 and 836.6 mV, band 7 576.5 mV
+swing              538.6 mV, ss_hot    band 0 783.5 and 838.9 mV, band 7 575.7 mV
 startup            10.41 ns, ss_cold
 divide_drive       0 failures          20 samples at ss_hot and ss_cold
-band_step          9.02 ns, ff_cold    6.12 ns (ss_hot) to 9.02 ns
-                   _highcap            (ff_cold_highcap)
-stress             1.457 V, ff_cold    1.217 V (ss_hot_lowcap) to 1.457 V
-                   _highcap
-core_amplitude     539.3 mV, ss_hot    654.8 mV at tt, 781.1 mV at ff_cold
+band_step          8.60 ns, ff_cold    5.98 ns (ss_hot, ss_hot_lowcap) to
+                                       8.60 ns (ff_cold)
+stress             1.428 V, ff_cold    1.288 V (ss_hot_lowcap) to 1.428 V
+core_amplitude     538.6 mV, ss_hot    654.3 mV at tt, 780.6 mV at ff_cold
 =================  ==================  ==========================================
 
 5.4 Varactor model at 85 C
@@ -2007,31 +2012,35 @@ row runs at ss_hot and ss_hot_lowcap.
 5.5 Run time
 ------------
 
-The CI run of section 5 took 2012 s (33.5 minutes) after installation on
-8 cores, with the two configurations side by side, while ``make datasheet``
-ran its benches on four more ngspice processes on the same machine. The
-armtank spec check took 1730 s and its faults 168 s, and vco_core ended
-within that time. The run time of each bench, summed over its runs, is given
-below, from the times of each run's files. The runs share the cores, so these
-are wall times of single runs under load, longer than on an idle core.
+The CI run of section 5 took 866 s (14.4 minutes) after installation on
+8 cores with nothing else running, and 69.0 CPU minutes. The armtank spec
+check took 622 s and its faults 164 s, and vco_core ended within that time.
+The run time of each bench, summed over its runs, is given below, from the
+times of each run's files. The runs share the cores, so these are wall times
+of single runs under load.
 
 ==============  ======  ============  ==============================
 Bench           Runs    Minutes       Longest run
 ==============  ======  ============  ==============================
-whole           8       69.8          9.3 min (ff_cold_highcap)
-coverage        8       43.9          5.8 min (ss_cold_lowcap)
-divide_core     8       40.8          5.6 min (ff_cold)
-band_step       8       22.6          3.2 min (ss_hot)
-power           1       9.1           9.1 min (tt)
-divide_drive    20      7.9           0.5 min
-stress          8       7.6           1.3 min (ss_hot)
-swing           1       2.7           2.7 min (ss_hot)
-model           1       2.5           2.5 min (tt)
-counter_flow    1       2.3           2.3 min
-startup         1       1.7           1.7 min (ss_cold)
-counter_bench   1       1.3           1.3 min
-noise           1       0.6           0.6 min (tt)
+whole           5       15.7          4.0 min (ff_cold)
+coverage        5       9.4           2.0 min (ff_cold)
+power           1       7.4           7.4 min (tt)
+divide_core     5       6.5           1.6 min (tt)
+divide_drive    20      5.1           0.3 min
+band_step       5       3.8           0.8 min (tt)
+stress          5       2.5           0.5 min (ss_hot)
+counter_flow    1       1.4           1.4 min
+model           1       1.3           1.3 min (tt)
+startup         1       1.2           1.2 min (ss_cold)
+swing           1       1.1           1.1 min (ss_hot)
+counter_bench   1       0.8           0.8 min
+noise           1       0.5           0.5 min (tt)
 ==============  ======  ============  ==============================
+
+The power bench's counter run is the longest single run, and with the faults'
+divide_drive samples, which run one at a time, it sets the wall time of the
+spec check. The design review, section 2, compares the run with that of
+commit 7f68671.
 
 5.6 Full single power run
 -------------------------
@@ -2078,7 +2087,8 @@ band 0 at 1 ns, changes the band from 0 to 7 at 26 ns and from 7 to 0 at
 the macro from ngspice's expanded netlist of the same run, so the core is
 judged on its extraction. The same listing gives the save list, which holds
 only the terminals of those devices and the bench nets that mark the events
-(64 nodes, a raw file of about 8 MB). The script takes the peak of VGS, VGD,
+(66 nodes for the 85 MOS devices of the extracted macro, a raw file of
+about 12 MB at the bench's 3 ps step, section 5.9). The script takes the peak of VGS, VGD,
 VGB, VDS, VDB and VSB of each device over each event, from its edge to the
 next one and at least 20 ns, and over steady band 0 and band 7, the 5 ns
 that end 0.5 ns before the bits move. It also prints the level of every bank
