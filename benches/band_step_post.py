@@ -43,10 +43,9 @@ def step_time(time, bit):
     return float(edges[0])
 
 
-def cycle_frequencies(time, value, step):
+def cycle_frequencies(rises, step):
     """Frequency of every whole cycle after the step, stamped at its middle
     and counted from the step."""
-    rises = crossings_after(time, value, step)
     return 0.5 * (rises[1:] + rises[:-1]) - step, 1.0 / np.diff(rises)
 
 
@@ -90,12 +89,12 @@ def settle(time, value, step):
     if time[-1] - step < RECORD_S:
         raise waves.WaveError(f"{(time[-1] - step) * 1e9:.1f} ns after the step, "
                               f"fewer than {RECORD_S * 1e9:g}")
-    after, frequency = cycle_frequencies(time, value, step)
+    rises = crossings_after(time, value, step)
+    after, frequency = cycle_frequencies(rises, step)
     final, amplitude, tau = fit_tail(after, frequency)
 
     # Each group of cycles is stamped at its end, so the figure is late by at
     # most one group.
-    rises = crossings_after(time, value, step)
     ends = rises[AVERAGE:]
     local = AVERAGE / (ends - rises[:-AVERAGE])
     outside = np.nonzero(np.abs(local / final - 1.0) > TOLERANCE)[0]
