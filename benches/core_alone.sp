@@ -41,8 +41,9 @@ Xout    prep pren en div4 vdd 0                       cml_to_cmos
 Xload   div4 vdd 0 div4_load
 
 * The core starts enabled from its balanced operating point. A 15 mA
-* differential kick of 0.1 ns puts the tank near its final swing, which it
-* holds within 0.05% from 12 ns on.
+* differential kick of 0.1 ns puts the tank near its final swing, so the
+* swing read from 12 ns to 18 ns is within 0.021% of a read from 24 ns to
+* 30 ns after a small kick (tt).
 Ikick   outn    outp    pulse(0 15m 0.1n 10p 10p 0.1n 1)
 
 .option method=gear reltol=1e-4

@@ -57,8 +57,8 @@ end
 let settle = vector(16)*0
 
 * every band at vtune 0 V (low end) and VDD (high end)
-* The 2.5 ps step reads each band within 0.04% of a 2 ps step, while 3 ps
-* reads it up to 0.05% low.
+* The 2.5 ps step reads every band at tt 0.013% to 0.019% below a 2 ps step,
+* and the span's ends at ss_hot_lowcap and ff_cold 0.012% to 0.021% below.
 foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0[$band]*vddc
   alter vb1 dc = bit1[$band]*vddc
