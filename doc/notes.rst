@@ -296,11 +296,17 @@ startup     tt, ss_cold     0.2 min
 ~~~~~~~~~~~~~~~~~
 
 The band_step bench runs the macro with its loads at vtune = VDD/2, steps
-every band bit at 20 ns with a 100 ps edge, and runs to 90 ns. The post
-script takes the frequency of each group of four cycles and prints the time
-after the step at which it last lies more than 0.1% from its mean over the
-last 15 ns. Each group is stamped at its end, so the figure is late by at most
-four cycles (1.8 ns). Both directions run, band 0 to 7 (up) and 7 to 0
+every band bit at 10 ns with a 100 ps edge, and keeps 50.5 ns after the
+step. The post script takes the frequency of each group of four cycles and
+prints the time after the step at which it last lies more than 0.1% from the
+settled frequency. The settled frequency is f_inf of f_inf + a exp(-t/tau),
+fitted to the frequency of each cycle from 20 ns after the step to the end of
+the run, and a tail that the fit carries past the last cycle counts until
+the fit enters 0.1%. Each group is stamped at its end, so the figure is late
+by at most four cycles (1.8 ns). The table below was made with the first
+form of the bench, which stepped at 20 ns, ran to 90 ns and took its
+reference from the mean over the last 15 ns (findings, band change
+reference). Both directions run, band 0 to 7 (up) and 7 to 0
 (down). The own row band_step holds the slower of the two to 20 ns at every
 corner. The figures below are from ``make sim BENCH=band_step CORNER=...`` on
 the schematic with the first timed pull-up pair (2 um a unit). Chapter 7
@@ -379,6 +385,17 @@ Device voltages in the bank
    on a bias line vb at 0.70 VDD, and the timed PMOS pair that charged them
    to VDD was replaced by an NMOS follower on each plate, which stopped by
    itself near vb. The next entry gives how that bank failed.
+
+Band change reference
+   Cause: band_step took its reference from the mean frequency 35 ns to
+   50 ns after the step, so a slow tail of the plate level lay mostly inside
+   the reference. A 0.2% tail with a 100 ns time constant showed at most
+   0.07% against it, and the row read settled after the fast part (design
+   review, section "Review of the biased bank and the CI time"). Fix: the
+   reference is the settled value of an exponential fitted to the frequency
+   tail (section 1.3.4), with 50.5 ns kept after the step. In
+   tests/test_band_step.py the made-up 0.2%, 100 ns tail reads 69 ns
+   (100 ns times ln 2) and so over the row's 20 ns.
 
 Bank bias through enables and band changes
    Cause: the off plates were held on vb, a fixed level from one shared
