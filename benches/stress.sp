@@ -63,7 +63,11 @@ set filetype=binary
 * ngspice cuts long model lines in the listing, which the post script does not
 * read.
 listing e > stress_listing.txt
-save `python3 $ROOT/benches/stress_post.py --save stress_listing.txt`
+
+* ngspice lowercases a control line, the command in backquotes too, so the
+* project's path, which may hold capitals, goes in through a setcs variable.
+setcs post_dir = "$ROOT/benches"
+save `python3 $post_dir/stress_post.py --save stress_listing.txt`
 
 tran $&step $&stop
 write stress.raw

@@ -2519,6 +2519,17 @@ Slow counter run in the power bench
    cycles, about 8 minutes on a loaded machine. A 40 ps step gave the same
    figure in the same time, so the step stays at 20 ps.
 
+Stress save list in a path with capitals
+   Cause: the stress deck ran its post script from a backquoted command in
+   its control block to write the save list, with the project's path in the
+   command. ngspice lowercases every control line, the backquoted command
+   too, so in a clean clone under a folder with capitals (a mktemp -d name,
+   commit ef61f82, 2026-12-26 07:43 UTC) python3 found no script, nothing was
+   saved, and every stress run gave no value. The CI runs before had lowercase
+   paths. Fix: the path goes in through a variable set by setcs, which keeps
+   its case, and the stress bench read the same figures at tt in such a
+   folder (1.3504 V).
+
 Cells of a command bench
    Cause: the power bench named one cell, so its netlist held only
    cml_to_cmos and the macro did not elaborate. Fix: the bench lists every
