@@ -10,8 +10,9 @@ REF_HZ = 20e6
 WINDOWS = (4, 64, 1024, 16384)
 
 # Tank frequency at vtune = VDD/2 in GHz (band 0, band 7), extracted core
-# with the prescaler chain: divide_core at the five sign-off corners and at
-# the three crossings of the bank (benches/crossings.toml).
+# with the prescaler chain: divide_core at the eight corners of commit
+# d3271e7, the bank on its bias line. The bank with plate ties reads about
+# 0.1% lower in both bands, with the same ratio.
 TUNING = {
     "tt":               (2.6973, 2.1745),
     "ss_hot":           (2.7804, 2.1604),

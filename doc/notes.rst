@@ -1847,7 +1847,11 @@ was made by ``signoff sim -j 4 signoff/armtank.toml divide_core`` at every corne
 of the configuration on the core with the larger bank of section 1.6.9
 (commit d3271e7, 2026-12-25 23:10 UTC, extracted core), which prints each
 band's tank frequency at vtune = VDD/2. The table of the core before it gave
-ratios of 1.1484 to 1.2156.
+ratios of 1.1484 to 1.2156. The table was not made again on the bank with
+plate ties. The CI run of commit 7fead2b read 2.6943 GHz and 2.1714 GHz at
+tt (ratio 1.2408) and 2.5850 GHz and 2.1581 GHz at ff_cold (ratio 1.1978),
+0.1% to 0.14% under the table in each band and within 0.0004 of its ratios,
+inside the screen's allowances below.
 
 =================  ===========  ===========  ========
 Corner             band 0       band 7       ratio
