@@ -295,51 +295,61 @@ by the stress bench while the bank of rows 25 and 27 was being checked.
 2. CI time
 ==========
 
-A clean-clone CI run of commit 7f68671 (2026-12-26 05:43 UTC, empty HOME)
-took 2401 s after installation and 144.6 CPU minutes (``time bash .ci/run``:
-143.2 user, 1.4 system), pinned to four cores of this 8-core machine while
-the other four ran other simulations. The final CI run of commit 7fead2b on
-the same machine (2026-12-26 07:16 UTC, empty HOME, all 8 cores and nothing
-else running) took 866 s after installation and 69.0 CPU minutes (68.1 user,
-0.9 system), 0.48 of the former. A run of commit fb0de3e, pinned to the same
-four cores as the run of 7f68671, took 64.8 CPU minutes. That commit had the
-five corners, steps and lead-ins of the final one, with stress at 5 ps and
-the prescaler's vcm still at VDD while disabled, and its stress row failed at
-ss_cold (design notes, section 2.5).
+The CPU time of a clean-clone CI run (``time bash .ci/run``, empty HOME) was
+measured on one 8-core machine for both commits. The runs are given below.
+
+=========  ===================  ========================  ==============  ============
+Commit     Start (2026-12-26)   Cores                     After install   CPU minutes
+=========  ===================  ========================  ==============  ============
+7f68671    05:43 UTC            4, pinned, 4 others busy  2401 s          144.6
+7fead2b    07:16 UTC            8, nothing else running   866 s           69.0
+0f5e198    08:04 UTC            8, nothing else running   869 s           74.4
+7f68671    08:26 UTC            8, nothing else running   1596 s          164.6
+=========  ===================  ========================  ==============  ============
+
+The CPU minutes are user and system time. The last two runs ran one after
+the other in the same conditions, and 0f5e198 took 0.45 of the CPU time of
+7f68671. 7fead2b and 0f5e198 differ in the stress deck's save-list command,
+in comments and in a band_step post-script change that prints the same
+output, and they read the same figures, so the 7% between them is the
+machine's own spread, which the two runs of 7f68671 show as well. Against the first run of
+7f68671 the final runs took 0.48 and 0.51, and against the second 0.42 and
+0.45.
 
 The run time of each bench, summed over its runs at every corner of its rows,
-is given below for both runs. The times are wall times of runs that share the
-cores, taken from the times of each run's files, and the model bench and the
-counter flow use more than one core.
+is given below for the two runs on 8 cores that ran one after the other. The
+times are wall times of runs that share the cores, taken from the times of
+each run's files, and the model bench and the counter flow use more than one
+core.
 
 =====================  ===========  ===============  ===========  ===============
-Bench                  7f68671      7f68671          7fead2b      7fead2b
+Bench                  7f68671      7f68671          0f5e198      0f5e198
                        runs         minutes          runs         minutes
 =====================  ===========  ===============  ===========  ===============
-whole                  8            42.9             5            15.7
-coverage               8            30.0             5            9.4
-divide_core            8            23.4             5            6.5
-band_step              8            13.6             5            3.8
-power                  1            7.1              1            7.4
-stress                 8            4.9              5            2.5
-divide_drive           20           4.9              20           5.1
-swing and startup      2            2.2              2            2.3
-model                  1            1.8              1            1.3
-counter_flow           1            1.6              1            1.4
-counter_bench          1            1.0              1            0.8
+whole                  8            50.2             5            18.5
+coverage               8            30.9             5            10.0
+divide_core            8            26.5             5            7.2
+band_step              8            16.7             5            4.0
+power                  1            8.2              1            7.4
+stress                 8            6.3              5            2.7
+divide_drive           20           5.3              20           5.7
+swing and startup      2            2.4              2            2.1
+model                  1            1.8              1            1.9
+counter_flow           1            1.8              1            1.6
+counter_bench          1            1.0              1            1.1
 noise                  1            0.5              1            0.5
-counter_reset          1            0.1              1            0.0
-faults of armtank      3 faults     19.4             3 faults     12.3
-core_alone (vco_core)  3            8.1              3            3.7
-bank_plate_open        1            0.5              1            0.4
-total                               162.0                         73.1
+counter_reset          1            0.0              1            0.0
+faults of armtank      3 faults     13.2             3 faults     11.7
+core_alone (vco_core)  3            6.6              3            3.5
+bank_plate_open        1            0.4              1            0.4
+total                               171.8                         78.3
 =====================  ===========  ===============  ===========  ===============
 
 Five corners in place of eight cut whole, coverage, divide_core, band_step
 and stress by 3/8. The time steps alone cut one run of those benches at tt
 by 21% to 44% of its CPU time against 2 ps (design notes, section 5.9), and
-the shorter lead-ins were not timed on their own. Where more runs than cores were active, a run's wall time
-holds the time it waited, and the run of 7f68671 had four cores, so its
-per-bench minutes are inflated more than those of the final run. The CPU
-times above are the comparison. On a machine half as fast the final CI would
-need about 140 CPU minutes, about 70 minutes on 2 cores.
+the shorter lead-ins were not timed on their own. Where more runs than cores
+are active, a run's wall time holds the time it waited, which is why the
+pinned run of 7f68671 read 14.7 minutes for the prescaler_clock_phase fault
+against 8.4 minutes on 8 cores. On a machine half as fast the final CI would
+need about 150 CPU minutes, about 75 minutes on 2 cores.

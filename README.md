@@ -103,9 +103,11 @@ from their schematics, and vco_core is not among them.
 
 The CI run took 866 s (14.4 minutes) after installation on 8 cores with
 nothing else running, and 69.0 CPU minutes in all (`time bash .ci/run`:
-68.1 user, 0.9 system). The CI run of commit 7f68671 on the same machine took
-144.6 CPU minutes. The per-bench times are given in the design review,
-section 2.
+68.1 user, 0.9 system). A later clean-clone run of commit 0f5e198, whose
+benches read the same figures, took 869 s and 74.4 CPU minutes, and the run
+of commit 7f68671 right after it on the same idle machine took 1596 s and
+164.6 CPU minutes. The runs and the per-bench times are given in the design
+review, section 2.
 
 The three logic timing and route rows were also read by one run of `make
 counter-flow` on commit db9e2f7 (2026-12-25 17:11 UTC, 65 s), with the same
