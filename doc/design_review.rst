@@ -291,6 +291,13 @@ by the stress bench while the bank of rows 25 and 27 was being checked.
        running level from below and the disabled prescaler still draws only
        leakage (design notes, section 2.5).
      - The stress bench across an en rise at every corner.
+   * - 31
+     - Nothing said how band[2:0] is set, so "without calibration" suggested
+       a fixed band table, or one band held across temperature.
+     - medium
+     - Band code chosen on the part, and again after temperature changes
+       (README, datasheet).
+     - No bench, documents only.
 
 2. CI time
 ==========

@@ -190,6 +190,17 @@ def test_tuning_band_short_of_points_fails(tmp_path):
 # Counts, model table and screen limits
 # ----------------------------------------------------------------------------
 
+def test_band_drift_from_two_coverage_runs():
+    cold = {}
+    hot = {}
+    for band in runs.BANDS:
+        cold.update({f"band{band}_lo_ghz": 2.0, f"band{band}_hi_ghz": 2.2})
+        hot.update({f"band{band}_lo_ghz": 2.0 + 0.01 * band, f"band{band}_hi_ghz": 2.2 + 0.01 * band})
+    rises, halves = tables.band_drift(cold, hot)
+    assert rises[0] == 0 and math.isclose(rises[7], 0.07 / 2.1 * 100)
+    assert math.isclose(min(halves), 0.2 / 4.34 * 100) and math.isclose(max(halves), 0.2 / 4.2 * 100)
+
+
 def test_expected_count_at_window_four():
     assert runs.expected_count(2.44) == pytest.approx(122.0)
     assert runs.expected_count(2.44, 64) == pytest.approx(1952.0)

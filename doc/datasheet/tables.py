@@ -6,7 +6,7 @@ import math
 import textwrap
 
 from .runs import (
-    DatasheetError, REFERENCE_HZ, SCREEN_BANDS, SCREEN_TUNE_POINT, TUNING_POINTS, WINDOW_CYCLES,
+    BANDS, DatasheetError, REFERENCE_HZ, SCREEN_BANDS, SCREEN_TUNE_POINT, TUNING_POINTS, WINDOW_CYCLES,
     expected_count, limit_text, margin_pct, model_frequency_hz, number, read_stress_worst, recorded_row,
     run_figures, screen_ratio, stamp_text, unit_text)
 
@@ -82,7 +82,8 @@ PINS = [
     {"pin": "en", "ports": ("en",), "direction": "in",
      "function": "enables the core, the prescaler chain and their bias"},
     {"pin": "band[2:0]", "ports": ("b0", "b1", "b2"), "direction": "in",
-     "function": "bank code (b0 to b2 in the netlist); band 0 is the highest frequency"},
+     "function": "bank code (b0 to b2 in the netlist), chosen on the part (section 4.1); "
+                 "band 0 is the highest frequency"},
     {"pin": "vtune", "ports": ("vtune",), "direction": "analog in",
      "function": "varactor control from the PLL loop filter"},
     {"pin": "outp, outn", "ports": ("outp", "outn"), "direction": "analog out",
@@ -111,7 +112,8 @@ PINS = [
 def coverage_sentence(src):
     low, high = src.specs["coverage_low"]["max"], src.specs["coverage_high"]["min"]
     if all(src.worst[name]["status"] == "met" for name in ("coverage_low", "coverage_high")):
-        return f"It covers {low:.2f} to {high:.2f} GHz without calibration at every corner."
+        return (f"It covers {low:.2f} to {high:.2f} GHz without calibration, with the band code chosen on the "
+                f"part, at every corner.")
     return f"The coverage of {low:.2f} to {high:.2f} GHz is not met at every corner (section 4)."
 
 
@@ -218,9 +220,26 @@ def section_electrical(src):
     return "\n".join(text)
 
 
+def band_drift(cold, hot):
+    """Rise of each band's centre from the cold to the hot coverage run, and
+    each band's half-range about its centre, in percent."""
+    rises, halves = [], []
+    for band in BANDS:
+        centres = []
+        for figures in (cold, hot):
+            low, high = figures[f"band{band}_lo_ghz"], figures[f"band{band}_hi_ghz"]
+            centres.append((low + high) / 2)
+            halves.append(abs(high - low) / (low + high) * 100)
+        rises.append((centres[1] / centres[0] - 1) * 100)
+    return rises, halves
+
+
 def coverage_text(src):
     specs = src.specs
     coverage = src.per_corner(src.rows, "coverage", ["low_ghz", "high_ghz"])
+    band_names = [f"band{band}_{end}_ghz" for band in BANDS for end in ("lo", "hi")]
+    rises, halves = band_drift(run_figures(src.rows, "coverage", "ss_cold", band_names),
+                               run_figures(src.rows, "coverage", "ss_hot", band_names))
     rows = [[corner, f"{figures['low_ghz']:.4f} GHz", f"{margin_pct(figures['low_ghz'], specs['coverage_low']):.1f}%",
              f"{figures['high_ghz']:.4f} GHz", f"{margin_pct(figures['high_ghz'], specs['coverage_high']):.1f}%"]
             for corner, figures in coverage.items()]
@@ -235,6 +254,14 @@ def coverage_text(src):
         contiguous span through 2.44 GHz. The span at each corner is given below, with
         its margins against the specification's limits (run R1)."""), "",
         table(["Corner", "Low end", "Margin", "High end", "Margin"], rows), "", paragraph(f"""
+        The band that holds a given frequency differs between parts and corners, so
+        the band code is chosen on the part, for example by the PLL's band search,
+        and chosen again after the temperature has moved. A band chosen at one end
+        of the temperature range does not hold every frequency at the other end. At
+        ss and 1.14 V, the centre of each band moves by {min(rises):+.1f}% to
+        {max(rises):+.1f}% from -40 C to 85 C, against a half-range of
+        {min(halves):.1f}% to {max(halves):.1f}% for a band (run R1, ss_cold and
+        ss_hot)."""), "", paragraph(f"""
         Figure {src.figure_number['tuning']} gives the tuning curve of every band at tt,
         at ss_hot_lowcap, the corner of the highest frequencies, and at ff_cold, the
         corner of the lowest high end, each from seven vtune points of run R3.

@@ -1,14 +1,15 @@
 # Armtank
 
 Armtank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for radio SoCs. It covers
-2.28 to 2.60 GHz without calibration from a 1.14 to 1.26 V supply over -40 to
-85 C. A complementary cross-coupled pair drives a tank made of an off-core
-octagonal TopMetal2 spiral, a 3-bit binary MIM bank and an accumulation-mode
-MOS varactor pair, and a PMOS mirror sets the tail current from a 50 uA
-reference. A two-stage CML divide-by-four prescaler and a CML-to-CMOS stage
-give div4, and a test-mode counter in SystemVerilog counts div4 over a window
-of reference-clock cycles, so a tester with a 20 MHz clock reads the
-frequency as a number. The spiral is synthesized by evolutionary search.
+2.28 to 2.60 GHz without calibration, with the band code chosen on the part,
+from a 1.14 to 1.26 V supply over -40 to 85 C. A complementary cross-coupled
+pair drives a tank made of an off-core octagonal TopMetal2 spiral, a 3-bit
+binary MIM bank and an accumulation-mode MOS varactor pair, and a PMOS mirror
+sets the tail current from a 50 uA reference. A two-stage CML divide-by-four
+prescaler and a CML-to-CMOS stage give div4, and a test-mode counter in
+SystemVerilog counts div4 over a window of reference-clock cycles, so a tester
+with a 20 MHz clock reads the frequency as a number. The spiral is synthesized
+by evolutionary search.
 
 ```
             iref   en                      band[2:0]   vtune
@@ -84,6 +85,12 @@ the crossings run where marked.
 | ff_cold_highcap | 2.0175 GHz | 11.5% | 2.6866 GHz | 3.3% | crossings |
 | ss_cold_lowcap | 2.1708 GHz | 4.8% | 2.8184 GHz | 8.4% | crossings |
 | ss_cold_fastpass | 2.1712 GHz | 4.8% | 2.8191 GHz | 8.4% | crossings |
+
+The band that holds a given frequency differs between parts and corners, so
+band[2:0] is chosen on the part, for example by the PLL's band search, and
+chosen again after the temperature has moved. A band chosen at one end of the
+temperature range does not hold every frequency at the other end (datasheet,
+section 4.1).
 
 The same CI run caught the four planted faults: prescaler_clock_phase
 (divide_drive), band_order (band_order), counter_carry_edge (logic_bench) and,
